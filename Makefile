@@ -14,3 +14,5 @@ $(VENV)/.done: requirements.txt
 	$(PYTHON_BASE) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet -r requirements.txt
 	touch $@
+
+include rtl/control.mk

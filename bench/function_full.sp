@@ -1,0 +1,19 @@
+function_full: all 32 words, checkerboard and inverse
+* -----------------------------------------------------------------------------
+* function_full.sp  All words, checkerboard and inverse
+* -----------------------------------------------------------------------------
+
+.param vdd=1.8 mode=0
+.include stimulus/function_full.spice
+.include macro_harness.spice
+
+.save v(vdd) v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
+.tran 20p {tstop}
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata waves.txt v(vdd) v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Sequences and waveform measurements of the macro benches."""

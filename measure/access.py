@@ -1,0 +1,119 @@
+# -----------------------------------------------------------------------------
+# access.py  Read access, bitline split and decode margin
+# -----------------------------------------------------------------------------
+"""Post script of read_access.
+
+Access runs from clk at vdd/2 to the last dout bit settling within 10% of its
+final rail, on reads that change every bit, the worse of both directions.
+The split is the bitline difference of the selected column at sae crossing
+vdd/2. The decode margin runs from the last predecoder or select line settling
+within 10% of its rail to wl_en crossing vdd/2, in every access cycle.
+"""
+
+import argparse
+import sys
+
+import numpy as np
+
+from . import sequence, waves
+
+LINES = [f"pa{i}" for i in range(4)] + [f"pb{i}" for i in range(4)] + ["sel", "sel_n"]
+
+
+def bitline_names(bit, column):
+    return f"bl{bit}c{column}", f"blb{bit}c{column}"
+
+
+def access_times(columns, edge, stop, previous, expect, vdd):
+    """Settling time of each dout bit after edge, split by direction."""
+    time, rising, falling = columns["time"], [], []
+    for bit in range(sequence.BITS):
+        old, new = (previous >> bit) & 1, (expect >> bit) & 1
+        if old == new:
+            raise waves.WaveError(f"dout{bit} does not change on the read at {edge:.4g} s")
+        settled = waves.settled_at(time, columns[f"dout{bit}"], edge, stop, bool(new), vdd)
+        (rising if new else falling).append(settled - edge)
+    return rising, falling
+
+
+def split(columns, edge, stop, cycle, vdd):
+    time = columns["time"]
+    fire = waves.first_crossing(time, columns["sae"], vdd / 2, True, edge, stop)
+    values = []
+    for bit in range(sequence.BITS):
+        true, comp = bitline_names(bit, cycle.address & 1)
+        values.append(abs(waves.value_at(time, columns[true], fire) - waves.value_at(time, columns[comp], fire)))
+    return min(values)
+
+
+def decode_margin(columns, edge, stop, vdd):
+    time = columns["time"]
+    enable = waves.first_crossing(time, columns["wl_en"], vdd / 2, True, edge, stop)
+    settled = edge
+    for line in LINES:
+        final_high = waves.value_at(time, columns[line], stop) > vdd / 2
+        settled = max(settled, waves.settled_at(time, columns[line], edge, stop, final_high, vdd))
+    return enable - settled
+
+
+def judge(columns, cycles):
+    time = columns["time"]
+    vdd = float(np.max(columns["vdd"]))
+    edges = waves.clock_edges(time, columns["clk"], vdd)
+    if len(edges) != len(cycles):
+        raise waves.WaveError(f"{len(edges)} rising clock edges for {len(cycles)} cycles")
+    period = float(np.median(np.diff(edges)))
+    rising, falling, splits, margins = [], [], [], []
+    previous = None
+    for edge, cycle in zip(edges, cycles):
+        stop = edge + 0.45 * period
+        if cycle.ce:
+            margins.append(decode_margin(columns, edge, stop, vdd))
+        if cycle.kind != "read":
+            continue
+        if cycle.counted == "access":
+            if previous is None:
+                raise waves.WaveError("an access read has no read before it")
+            up, down = access_times(columns, edge, edge + 0.95 * period, previous, cycle.expect, vdd)
+            rising += up
+            falling += down
+            splits.append(split(columns, edge, stop, cycle, vdd))
+        previous = cycle.expect
+    if not rising or not falling or not margins:
+        raise waves.WaveError("the sequence holds no access in one direction, or no access cycle")
+    return {
+        "access_ns": max(rising + falling) * 1e9,
+        "access_rise_ns": max(rising) * 1e9,
+        "access_fall_ns": max(falling) * 1e9,
+        "split_mv": min(splits) * 1e3,
+        "decode_margin_ns": min(margins) * 1e9,
+    }
+
+
+def needed(cycles):
+    names = ["vdd", "clk", "sae", "wl_en"] + LINES + [f"dout{bit}" for bit in range(sequence.BITS)]
+    for cycle in cycles:
+        if cycle.counted == "access":
+            for bit in range(sequence.BITS):
+                names += bitline_names(bit, cycle.address & 1)
+    return list(dict.fromkeys(names))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("table", help="wrdata table of the read_access bench")
+    parser.add_argument("--sequence", default="read_access")
+    args = parser.parse_args(argv)
+    try:
+        cycles = sequence.get(args.sequence)
+        figures = judge(waves.load(args.table, needed(cycles)), cycles)
+    except (waves.WaveError, ValueError) as error:
+        print(f"access: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,67 @@
+# -----------------------------------------------------------------------------
+# function.py  Bits read back correctly, and dout held between reads
+# -----------------------------------------------------------------------------
+"""Post script of function_full and function_short.
+
+A bit counts when dout lies within 10% of the right rail at 95% of its cycle.
+Writes and idle cycles after a read must leave dout as that read left it.
+"""
+
+import argparse
+import sys
+
+import numpy as np
+
+from . import sequence, waves
+
+SAMPLE = 0.95
+BAND = 0.1
+
+
+def correct(value, bit, vdd):
+    return value >= (1 - BAND) * vdd if bit else value <= BAND * vdd
+
+
+def judge(columns, cycles):
+    time = columns["time"]
+    vdd = float(np.max(columns["vdd"]))
+    edges = waves.clock_edges(time, columns["clk"], vdd)
+    clocked = [cycle for cycle in cycles if cycle.tags.get("clock", True)]
+    if len(edges) != len(clocked):
+        raise waves.WaveError(f"{len(edges)} rising clock edges for {len(clocked)} cycles")
+    period = float(np.median(np.diff(edges)))
+    figures = {"hold_bits_correct": 0}
+    figures.update({cycle.counted: 0 for cycle in cycles if cycle.counted})
+    last_read = None
+    for edge, cycle in zip(edges, clocked):
+        when = edge + SAMPLE * period
+        levels = [waves.value_at(time, columns[f"dout{bit}"], when) for bit in range(sequence.BITS)]
+        if cycle.kind == "read":
+            last_read = cycle.expect
+            if cycle.counted:
+                figures[cycle.counted] += sum(correct(v, (cycle.expect >> b) & 1, vdd) for b, v in enumerate(levels))
+        elif cycle.hold:
+            if last_read is None:
+                raise waves.WaveError("a held cycle follows a read with no expected data")
+            figures["hold_bits_correct"] += sum(correct(v, (last_read >> b) & 1, vdd) for b, v in enumerate(levels))
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("sequence", help="name of the bench's sequence")
+    parser.add_argument("table", help="wrdata table with time, vdd, clk and dout0 to dout7")
+    args = parser.parse_args(argv)
+    needed = ["vdd", "clk"] + [f"dout{bit}" for bit in range(sequence.BITS)]
+    try:
+        figures = judge(waves.load(args.table, needed), sequence.get(args.sequence))
+    except (waves.WaveError, ValueError) as error:
+        print(f"function: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,96 @@
+# -----------------------------------------------------------------------------
+# waves.py  Reading and probing ngspice wrdata tables
+# -----------------------------------------------------------------------------
+
+from pathlib import Path
+
+import numpy as np
+
+
+class WaveError(ValueError):
+    """A table that can't give a figure."""
+
+
+def load(path, needed=()):
+    """Columns of a wrdata table written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveError(f"{path}: no such table")
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    if len(names) < 2 or names[0] != "time":
+        raise WaveError(f"{path}: the first line must name time and the vectors")
+    rows = [line.split() for line in lines[1:] if line.strip()]
+    if len(rows) < 2:
+        raise WaveError(f"{path}: fewer than two time points")
+    if any(len(row) != len(names) for row in rows):
+        raise WaveError(f"{path}: a row does not have {len(names)} columns")
+    try:
+        table = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise WaveError(f"{path}: {error}") from None
+    if not np.all(np.isfinite(table)):
+        raise WaveError(f"{path}: a value is not finite")
+    if np.any(np.diff(table[:, 0]) < 0):
+        raise WaveError(f"{path}: time goes backwards")
+    columns = {_plain(name): table[:, index] for index, name in enumerate(names)}
+    for name in needed:
+        if name.lower() not in columns:
+            raise WaveError(f"{path}: no vector {name}")
+    return columns
+
+
+def _plain(name):
+    """v(dout0) is dout0; other names are kept, in lower case."""
+    name = name.lower()
+    return name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+
+
+def value_at(time, values, when):
+    if when < time[0] or when > time[-1]:
+        raise WaveError(f"time {when:.4g} s lies outside the run")
+    return float(np.interp(when, time, values))
+
+
+def crossings(time, values, level, rising=True):
+    """Times where values pass level in one direction, by linear interpolation."""
+    above = values >= level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = values[index], values[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def first_crossing(time, values, level, rising, start, stop):
+    found = [t for t in crossings(time, values, level, rising) if start <= t <= stop]
+    if not found:
+        direction = "rises" if rising else "falls"
+        raise WaveError(f"nothing {direction} through {level:.3g} V between {start:.4g} s and {stop:.4g} s")
+    return found[0]
+
+
+def settled_at(time, values, start, stop, final_high, vdd, band=0.1):
+    """The last time in [start, stop] that values lay outside band of the final rail.
+
+    Returns start when they were inside all along. Raises when they are still
+    outside at stop.
+    """
+    window = (time >= start) & (time <= stop)
+    if not np.any(window):
+        raise WaveError(f"no time points between {start:.4g} s and {stop:.4g} s")
+    level = (1 - band) * vdd if final_high else band * vdd
+    outside = values < level if final_high else values > level
+    inside_at_stop = value_at(time, values, stop)
+    if (inside_at_stop < level) if final_high else (inside_at_stop > level):
+        raise WaveError(f"still outside {band:.0%} of the rail at {stop:.4g} s")
+    if not np.any(outside & window):
+        return start
+    passes = [t for t in crossings(time, values, level, rising=final_high) if start <= t <= stop]
+    return passes[-1] if passes else start
+
+
+def clock_edges(time, clock, vdd):
+    return crossings(time, clock, vdd / 2, rising=True)

@@ -1,0 +1,58 @@
+# -----------------------------------------------------------------------------
+# test_measure_waves.py  Tables and crossings
+# -----------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from measure import waves
+
+
+def test_load_plain_names(tmp_path):
+    path = tmp_path / "t.txt"
+    path.write_text("time v(clk) bl0c1\n0 0 1.8\n1e-9 1.8 1.7\n")
+    columns = waves.load(path, ["clk", "bl0c1"])
+    assert list(columns) == ["time", "clk", "bl0c1"]
+    assert columns["clk"][1] == 1.8
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "time v(clk)\n0 0\n",
+    "time v(clk)\n0 0\n1e-9 abc\n",
+    "time v(clk)\n0 0\n1e-9 1.8 3\n",
+    "clk time\n0 0\n1e-9 1\n",
+    "time v(clk)\n1e-9 0\n0 1.8\n",
+])
+def test_garbled_tables_fail(tmp_path, text):
+    path = tmp_path / "t.txt"
+    path.write_text(text)
+    with pytest.raises(waves.WaveError):
+        waves.load(path)
+
+
+def test_missing_vector_fails(tmp_path):
+    path = tmp_path / "t.txt"
+    path.write_text("time v(clk)\n0 0\n1e-9 1.8\n")
+    with pytest.raises(waves.WaveError):
+        waves.load(path, ["dout0"])
+
+
+def test_crossing_direction_and_place():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    values = np.array([0.0, 2.0, 2.0, 0.0])
+    assert waves.crossings(time, values, 0.5, rising=True) == pytest.approx([0.25])
+    assert waves.crossings(time, values, 0.5, rising=False) == pytest.approx([2.75])
+
+
+def test_settling_takes_the_last_exit():
+    time = np.linspace(0, 10, 1001)
+    values = np.where(time < 2, 0.0, 1.8)
+    values = np.where((time > 5) & (time < 6), 1.0, values)
+    assert waves.settled_at(time, values, 0, 9, True, 1.8) == pytest.approx(6.0, abs=0.02)
+
+
+def test_unsettled_signal_fails():
+    time = np.linspace(0, 10, 101)
+    with pytest.raises(waves.WaveError):
+        waves.settled_at(time, np.full(time.shape, 0.9), 0, 9, True, 1.8)
