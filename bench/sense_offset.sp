@@ -9,9 +9,9 @@ sense_offset: sense amplifier input offset from one staircase transient
 * Staircase
 * -----------------------------------------------------------------------------
 
-.param period=3.4n steps=121 first=-60m stride=1m common=40m
-.param t_open=0.6n t_fire=1.6n t_close=3.0n edge=100p
-.csparam period={period} steps={steps} t_fire={t_fire}
+.param period=6n steps=121 first=-60m stride=1m common=40m
+.param t_dev=1.5n t_fire=4.4n t_close=5.8n edge=100p
+.csparam period={period} steps={steps} t_dev={t_dev} t_fire={t_fire}
 
 * -----------------------------------------------------------------------------
 * Supplies and static controls
@@ -29,20 +29,20 @@ Rsel_off sel_off_src sel_off 1k
 * Clocks through kit buffers
 * -----------------------------------------------------------------------------
 
-Vpre pre_src 0 PULSE(0 {vdd} {t_open} {edge} {edge} {period-t_open-edge} {period})
+Vpre pre_src 0 PULSE(0 {vdd} {t_dev} {edge} {edge} {period-t_dev-edge} {period})
 Xpre pre_src vss vss vdd vdd pre_n sky130_fd_sc_hd__buf_2
 
 Vsae sae_src 0 PULSE(0 {vdd} {t_fire} {edge} {edge} {t_close-t_fire-edge} {period})
 Xsae sae_src vss vss vdd vdd sae sky130_fd_sc_hd__buf_4
 * other seven amplifiers on sae and the wire across the slices
-Csae sae vss 60f
+Csae sae vss 70f
 
 * -----------------------------------------------------------------------------
 * Input split
 * -----------------------------------------------------------------------------
 
 * develop is 0 to 1 while the split is applied, the step size changes while it is 0
-Vdev develop 0 PULSE(0 1 {t_open} {edge} {edge} {t_close-t_open} {period})
+Vdev develop 0 PULSE(0 1 {t_dev} {edge} {edge} {t_close-t_dev} {period})
 Bbl  bl_src  0 V = {vdd} - v(develop)*({common} - 0.5*({first} + {stride}*floor(time/{period})))
 Bblb blb_src 0 V = {vdd} - v(develop)*({common} + 0.5*({first} + {stride}*floor(time/{period})))
 Rbl  bl_src  bl  1k
@@ -82,26 +82,67 @@ Cdout dout vss 10f
 
 .control
 save v(vdd) v(dl) v(dlb) v(sae) v(dout)
-rusage time
-let stop = period*steps
-tran 10p $&stop
+let stop = period*steps + t_dev
+tran 20p $&stop 0 200p
+
 let supply = v(vdd)[0]
+let level = 0.1*supply
 let diff = v(dl) - v(dlb)
-let half = supply/2
 let split = vector(steps)
 let bit = vector(steps)
+
+* split at sae rising through 10 %, decision held into the next precharge
 let k = 0
 while k < steps
-  let n = k + 1
-  meas tran dk find diff when v(sae)=$&half rise=$&n
-  let tk = period*(k+1) - 0.1e-9
-  meas tran qk find v(dout) at=$&tk
-  let split[k] = dk
-  let bit[k] = qk/supply
+  let t0 = k*period + t_fire
+  let t1 = t0 + 1n
+  let below = (time ge t0)*(time lt t1)*(v(sae) lt level)
+  let i1 = floor(mean(time lt t0)*length(time) + mean(below)*length(time) + 0.5)
+  let i0 = i1 - 1
+  let frac = (level - v(sae)[i0])/(v(sae)[i1] - v(sae)[i0])
+  let split[k] = diff[i0] + frac*(diff[i1] - diff[i0])
+  let tq = (k + 1)*period + t_dev - 0.1n
+  let iq = floor(mean(time lt tq)*length(time) + 0.5)
+  let bit[k] = v(dout)[iq]/supply
   let k = k + 1
 end
-print split bit > sense_steps.txt
-rusage time
+
+* first step reading 1
+let flip = -1
+let undecided = 0
+let k = 0
+while k < steps
+  if (bit[k] gt 0.2) and (bit[k] lt 0.8)
+    let undecided = undecided + 1
+  end
+  if (flip lt 0) and (bit[k] gt 0.5)
+    let flip = k
+  end
+  let k = k + 1
+end
+let late = 0
+let k = flip + 2
+while (flip gt 0) and (k lt steps)
+  if bit[k] lt 0.5
+    let late = late + 1
+  end
+  let k = k + 1
+end
+
+if undecided gt 0
+  echo "sense_offset: dout undecided in $&undecided steps"
+else
+  if flip le 0
+    echo "sense_offset: no flip between $&split[0] and $&split[steps-1] V"
+  else
+    if late gt 0
+      echo "sense_offset: decision returns to 0 above the flip in $&late steps"
+    else
+      let offset = 500*(split[flip-1] + split[flip])
+      echo "offset_mv = $&offset"
+    end
+  end
+end
 .endc
 
 .end

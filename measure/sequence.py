@@ -122,7 +122,8 @@ def supply_current(pairs=4):
 
 
 def standby():
-    return reset_cycles() + [Cycle("idle", ce=0, we=0) for _ in range(4)]
+    """Reset, then idle with clk held low, so that precharge stays on."""
+    return reset_cycles() + [Cycle("idle", tags={"clock": False}) for _ in range(4)]
 
 
 SEQUENCES = {

@@ -28,7 +28,7 @@ ROLES = ("access", "pulldown", "pullup")
 
 SHIFT = 0.010
 SWEEP_POINTS = 2000
-MOVE_TOLERANCE = 1e-9
+MOVE_TOLERANCE = 1e-6
 
 
 @dataclass
@@ -162,7 +162,7 @@ def sweep_control(devices, baseline, vdd):
     columns = f"{butterfly.INPUT} {butterfly.FIRST} {butterfly.SECOND} {butterfly.SUPPLY}"
     control = ["set wr_singlescale", "set wr_vecnames", sweep, f"wrdata nominal.dat {columns}"]
 
-    for index, device in enumerate(devices):
+    for device in devices:
         for sign, name in ((1, "raised"), (-1, "lowered")):
             shifted = baseline[device.label] + sign * device.magnitude_sign * SHIFT
             control += [

@@ -1,0 +1,109 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst  Review findings of the plan and their cover
+.. ----------------------------------------------------------------------------
+
+Design review
+=============
+
+1 Scope
+-------
+
+The plan was reviewed before design work against the specification and the
+locked limits, by working concrete cases through it at the worst corner. A
+second reading of the plan added cases C1 to C3. Each finding below was worked
+into the design. The table gives the failing case, its severity, the fix and
+the test or run that covers it. A cover marked pending is listed in
+``signoff/pending`` and is not yet run.
+
+2 Findings
+----------
+
+The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R1
+     - A ce flop on the same edge reaches the clock gate's latch after it has
+       closed. The first write after reset is lost and an idle cycle with we
+       high writes stale data.
+     - Serious
+     - GATE of ``dlclkp_1`` is the ce pin (ANDed with rst_n); only addr, din
+       and we are registered.
+     - function_short: first write straight after reset, and an idle cycle
+       with we high and changed address and data.
+   * - R2
+     - At ss, -40 C, 1.45 V the row address settles after a fixed wl_en, so
+       the old row's gate is still selected and two wordlines open.
+     - Serious
+     - wl_en waits for a replica launched by clk through the same flop type,
+       the decoder's true buffer, a predecoder gate and a loaded line.
+     - Project rows decode_margin_fast and decode_margin_low (read_access,
+       0.1 ns or more, every corner and both temperatures), and
+       function_short writing word 1 then word 30.
+   * - R3
+     - The column select, driven straight from a flop, settles after the
+       write driver has turned on, so the old mux leg conducts.
+     - Serious
+     - select_driver makes sel and sel_n together. The replica holds a copy
+       of it with the full line load, and wl_en waits for both replica ends.
+     - decode_margin_ns counts sel and sel_n, and function_short writes
+       words 0 then 1.
+   * - R4
+     - A one-slice access bench loads sae, pre_n, sel and wd_en with one
+       column, which hides R3 and makes sae early.
+     - Serious
+     - read_access runs the whole macro top.
+     - read_access.
+   * - R5
+     - The skewed corners were named against the kit's letters, which run
+       the read-stability skew cold and the writability skew hot.
+     - Serious
+     - Corners sf_hot and fs_cold. Timing rows run at -40 and 85 C.
+     - Monte Carlo rows at all five corners. The crossing runs are pending.
+   * - R6
+     - The controller flow timed at too few library corners misses the
+       slower cold library at 1.6 V and the faster hot one at 1.65 V.
+     - Serious
+     - Setup and hold at the eight library corners of the plan.
+     - controller_flow, pending.
+   * - R7
+     - The CI load summed from the plan's rates is over the 30-minute aim.
+     - Minor
+     - Offset from one staircase transient a sample, read_access on the
+       fewest cycles, planted faults on short rows.
+     - Seconds of each check from report.json, in the README.
+   * - C1
+     - The SPICE controller comes from the synthesised netlist, with no
+       clock tree or port buffers. The routed controller delays the address
+       by its clock tree and port buffers, which the replica does not see.
+     - Serious
+     - The replica must be launched from a leaf of the routed clock tree, and
+       the SPICE controller written from the routed netlist, once the flow
+       exists.
+     - Pending with controller_flow. Until then decode_margin_ns holds only
+       for the synthesised netlist.
+   * - C2
+     - With an asynchronous clear, a reset late in a read moves the address
+       to 0 while wl_en is high. Row 0 opens onto bitlines discharged by the
+       row being read, and words 0 and 1 take its data.
+     - Serious
+     - The address, data and write registers clear synchronously, and rst_n
+       gates ce at the clock gate's input. An open access ends with a stable
+       address.
+     - function_short: a read of word 30 cut by a late reset, then reads of
+       words 0 and 1 (reset_bits_correct).
+   * - C3
+     - A NAND output latch on the sense nodes follows the data lines through
+       the open isolation devices during a write, so dout changes to the
+       write data.
+     - Serious
+     - The output latch is set and reset only through stacks gated by sae.
+     - function_short and function_full compare dout at the end of every
+       write and idle cycle with the last read (hold_bits_correct).
