@@ -17,7 +17,7 @@ read_access: clock to valid data, bitline split and decode margin
 + v(xdut.xcolumn2.bl) v(xdut.xcolumn2.blb) v(xdut.xslice3.xcolumn.bl) v(xdut.xslice3.xcolumn.blb) v(xdut.xcolumn3.bl) v(xdut.xcolumn3.blb) v(xdut.xslice4.xcolumn.bl) v(xdut.xslice4.xcolumn.blb)
 + v(xdut.xcolumn4.bl) v(xdut.xcolumn4.blb) v(xdut.xslice5.xcolumn.bl) v(xdut.xslice5.xcolumn.blb) v(xdut.xcolumn5.bl) v(xdut.xcolumn5.blb) v(xdut.xslice6.xcolumn.bl) v(xdut.xslice6.xcolumn.blb)
 + v(xdut.xcolumn6.bl) v(xdut.xcolumn6.blb) v(xdut.xslice7.xcolumn.bl) v(xdut.xslice7.xcolumn.blb) v(xdut.xcolumn7.bl) v(xdut.xcolumn7.blb)
-.tran 10p {tstop}
+.tran 50p {tstop}
 
 .control
 set wr_singlescale

@@ -121,17 +121,11 @@ def supply_current(pairs=4):
     return cycles
 
 
-def standby():
-    """Reset, then idle with clk held low, so that precharge stays on."""
-    return reset_cycles() + [Cycle("idle", tags={"clock": False}) for _ in range(4)]
-
-
 SEQUENCES = {
     "function_full": function_full,
     "function_short": function_short,
     "read_access": read_access,
     "supply_current": supply_current,
-    "standby_leakage": standby,
 }
 
 

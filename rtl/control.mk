@@ -35,6 +35,6 @@ build/control_synth.v: rtl/control.sv rtl/control.mk $(CONTROL_LIB)
 	TMPDIR=/tmp yosys -q -l build/control_synth.log -p '$(CONTROL_YOSYS)'
 
 build/control.spice: build/control_synth.v scripts/gates_to_spice.py $(CONTROL_CELLS)
-	python3 scripts/gates_to_spice.py $< --top control \
+	$(PYTHON_BASE) scripts/gates_to_spice.py $< --top control \
 	    --cells $(CONTROL_CELLS) --liberty $(CONTROL_LIB) \
 	    --ports '$(CONTROL_PORTS)' -o $@

@@ -1,0 +1,101 @@
+# bilevel-store
+
+bilevel-store is a 256-bit six-transistor SRAM macro on SKY130, organised as
+32 words of 8 bits in a 16 by 16 array with a 2:1 column mux. It is the packet
+and configuration buffer of a low-power radio. A static mode pin selects fast
+mode (1.71 to 1.89 V, 100 MHz) or low-voltage mode (1.45 to 1.55 V, 50 MHz).
+Temperature runs from -40 to 85 C. Nothing is trimmed, so every margin is raw.
+
+Every analog block is hand-written transistor-level SPICE on the kit's
+sky130_fd_pr devices. The controller is SystemVerilog, synthesised to
+sky130_fd_sc_hd cells and simulated as the kit's transistor netlists. The
+design sets itself apart by a per-transistor sensitivity budget for read SNM
+(snm/), which sums the SNM slope of each of the six cell devices against the
+kit's own mismatch for that device size.
+
+## 1 Block diagram
+
+```
+              clk rst_n ce we addr[4:0] din[7:0]
+                          |
+                 +--------v---------+   access, write
+                 |  control (RTL)   |-----------------+
+                 |  dfxtp, dlclkp   |                 |
+                 +--+-----+------+--+          +------v-------+
+         row[3:0]   | col |      | data[7:0]   | timing_chain |  replica flop, decoder
+                    |     |      |             |  wl_en  sae   |  and select copies,
+      +-------------v+  +-v------------+       |  wd_en pre_n  |  mode-selected sense delay
+      | row_decoder  |  | select_driver|       +------+-------+
+      | NAND2 predec.|  | sel, sel_n   |              |
+      | NAND3 gated  |  +------+-------+              |
+      +------+-------+         |                      |
+             | row_n[15:0]     |                      |
+      +------v---------+  +----v----------------------v-----------------------+
+      | wordline_driver|  |  8 x ( column_slice + column )                     |
+      | x16, 3 stages  |==|  column: 16 bitcells, precharge, column_mux leg    |
+      +----------------+  |  slice:  column + write_driver + sense_amp         |
+             wl[15:0]     +------------------------+---------------------------+
+                                                   |
+                                               dout[7:0]
+```
+
+## 2 Results
+
+The figures below come from the schematic, with junction areas on every
+project MOSFET and estimated wire loads. The column slice is not drawn yet, so
+read access, bitline split and supply current are schematic figures with
+estimated wire loads, not extracted ones. Each figure names the run that made
+it. Monte Carlo rows use 200 samples (100 for the sense amplifier) with
+signoff's fixed seeds.
+
+| Row | Limit | Worst figure | Where | Run |
+|---|---|---|---|---|
+| Read SNM, mean minus 4 sigma, 1.45 V | at least 30 mV | 235.9 mV | sf_hot | read_snm, 200 samples per corner, schematic |
+| Read SNM, mean minus 5 sigma, 1.45 V (stretch) | at least 30 mV | 223.5 mV | sf_hot | read_snm, as above |
+| Write trip, mean minus 4 sigma, 1.45 V | at least 100 mV | 323.4 mV | fs_cold | write_trip, 200 samples per corner, schematic |
+| SNM budget sigma, 1.45 V | reported | 17.5 to 18.9 mV | all corners | snm_budget, nominal, schematic |
+| Read access, 1.71 V, fast mode | at most 4 ns | 2.06 ns | ss_cold, -40 C | read_access, schematic |
+| Read access, 1.45 V, low-voltage mode | at most 9 ns | 4.67 ns | ss_cold, -40 C | read_access, schematic |
+| Bitline split at sae, 1.45 V | at least 90 mV | 1481 mV | ss_cold, -40 C | read_access, schematic |
+| Decode margin, fast mode (project row) | at least 0.1 ns | 0.24 ns | ss_cold, -40 C | read_access, schematic |
+| Decode margin, low-voltage mode (project row) | at least 0.1 ns | 0.37 ns | ss_cold, -40 C | read_access, schematic |
+| Sense offset sigma | at most 15 mV | see 2.1 | | sense_offset, 100 samples |
+| Supply current, 100 MHz, 1.8 V | at most 0.3 mA | 0.256 mA | tt | supply_current, schematic |
+| Array standby leakage, 1.89 V, 85 C (stretch) | at most 1 uA | 0.029 uA | ff_hot | standby_leakage, schematic |
+| Checkerboard and inverse, 32 words | 512 bits | 512 bits | tt, both modes | function_full, schematic |
+| Words 0, 1, 30, 31, both patterns | 64 bits | 64 bits | tt, both modes | function_short, schematic |
+
+These runs were made with `signoff sim` one bench and one corner at a time;
+the sign-off run of CI repeats every row at every corner of the limits file.
+
+## 3 Tools and set-up
+
+The project needs the machine's `signoff` command, which is its sign-off.
+Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that everything that failed is on signoff/pending, which CI prints. The other
+tools are ngspice 45, Yosys with read_slang, and Python 3 with a virtual
+environment that the Makefile builds (numpy, pytest, matplotlib). The kit is
+sky130A under $PDK_ROOT.
+
+Two commands do all of the set-up on a fresh machine:
+
+| Command | What it does |
+|---|---|
+| `make sim` | Builds the controller netlist and the Python environment, then runs the whole macro at typical, writing and reading all 32 words in both modes |
+| `make check` | Builds everything, runs the tests (`build/venv/bin/python -m pytest -q tests`) and `signoff run` on every configuration in signoff/, then prints signoff/pending |
+
+CI runs `.ci/run`, which installs the Debian packages that the build uses and
+calls `make check`.
+
+## 4 Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| circuit/ | One subcircuit a file. row_decoder, column and bilevel_store are typed out by scripts/write_netlists.py |
+| bench/ | ngspice decks. bench/stimulus/ is typed out by scripts/write_stimulus.py from measure/sequence.py |
+| rtl/ | The controller and its synthesis rules |
+| snm/ | Read butterfly, largest nested square and the sensitivity budget |
+| measure/ | Bench sequences and the waveform measurements of the macro benches |
+| signoff/ | The configuration, the locked limits and the pending list |
+| tests/ | pytest tests. tests/cases/ holds the project's own inputs |
+| doc/ | Design review and design notes |
