@@ -10,7 +10,7 @@ read_access: clock to valid data, bitline split and decode margin
 .include stimulus/read_access.spice
 .include macro_harness.spice
 
-.save v(vdd) v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5)
+.save v(xdut.xtiming.done) v(vdd) v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5)
 + v(dout6) v(dout7) v(xdut.sae) v(xdut.wl_en) v(xdut.sel) v(xdut.sel_n) v(xdut.xdecode.pa0) v(xdut.xdecode.pa1)
 + v(xdut.xdecode.pa2) v(xdut.xdecode.pa3) v(xdut.xdecode.pb0) v(xdut.xdecode.pb1) v(xdut.xdecode.pb2) v(xdut.xdecode.pb3) v(xdut.xslice0.xcolumn.bl) v(xdut.xslice0.xcolumn.blb)
 + v(xdut.xcolumn0.bl) v(xdut.xcolumn0.blb) v(xdut.xslice1.xcolumn.bl) v(xdut.xslice1.xcolumn.blb) v(xdut.xcolumn1.bl) v(xdut.xcolumn1.blb) v(xdut.xslice2.xcolumn.bl) v(xdut.xslice2.xcolumn.blb)
@@ -35,6 +35,7 @@ let dout6 = v(dout6)
 let dout7 = v(dout7)
 let sae = v(xdut.sae)
 let wl_en = v(xdut.wl_en)
+let replica = v(xdut.xtiming.done)
 let sel = v(xdut.sel)
 let sel_n = v(xdut.sel_n)
 let pa0 = v(xdut.xdecode.pa0)
@@ -77,7 +78,7 @@ let bl7c0 = v(xdut.xslice7.xcolumn.bl)
 let blb7c0 = v(xdut.xslice7.xcolumn.blb)
 let bl7c1 = v(xdut.xcolumn7.bl)
 let blb7c1 = v(xdut.xcolumn7.blb)
-wrdata waves.txt vdd clk dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
+wrdata waves.txt vdd clk replica dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
 + sae wl_en sel sel_n pa0 pa1 pa2 pa3 pb0 pb1
 + pb2 pb3 bl0c0 bl0c1 bl1c0 bl1c1 bl2c0 bl2c1 bl3c0 bl3c1
 + bl4c0 bl4c1 bl5c0 bl5c1 bl6c0 bl6c1 bl7c0 bl7c1 blb0c0 blb0c1

@@ -6,6 +6,9 @@
 * line, and the select driver with its full line load. Both replica ends must
 * arrive before wl_en can rise, and access gates every output so that falling
 * edges follow the end of the access at once.
+* The replica flop takes clk as the controller's flops do. Once the controller
+* is placed and routed, it must take the same leaf of the clock tree, and the
+* controller netlist must come from the routed design with its port buffers.
 
 .include select_driver.spice
 .include column_mux.spice

@@ -7,7 +7,8 @@ Access runs from clk at vdd/2 to the last dout bit settling within 10% of its
 final rail, on reads that change every bit, the worse of both directions.
 The split is the bitline difference of the selected column at sae crossing
 vdd/2. The decode margin runs from the last predecoder or select line settling
-within 10% of its rail to wl_en crossing vdd/2, in every access cycle.
+within 10% of its rail to wl_en crossing vdd/2, in every access cycle. Its
+share is taken of the replica's delay, from clk to the replica's end.
 """
 
 import argparse
@@ -47,13 +48,15 @@ def split(columns, edge, stop, cycle, vdd):
 
 
 def decode_margin(columns, edge, stop, vdd):
+    """Margin of wl_en over the last line, and the replica's own delay."""
     time = columns["time"]
     enable = waves.first_crossing(time, columns["wl_en"], vdd / 2, True, edge, stop)
+    replica = waves.first_crossing(time, columns["replica"], vdd / 2, True, edge, stop)
     settled = edge
     for line in LINES:
         final_high = waves.value_at(time, columns[line], stop) > vdd / 2
         settled = max(settled, waves.settled_at(time, columns[line], edge, stop, final_high, vdd))
-    return enable - settled
+    return enable - settled, replica - edge
 
 
 def judge(columns, cycles):
@@ -63,12 +66,14 @@ def judge(columns, cycles):
     if len(edges) != len(cycles):
         raise waves.WaveError(f"{len(edges)} rising clock edges for {len(cycles)} cycles")
     period = float(np.median(np.diff(edges)))
-    rising, falling, splits, margins = [], [], [], []
+    rising, falling, splits, margins, shares = [], [], [], [], []
     previous = None
     for edge, cycle in zip(edges, cycles):
         stop = edge + 0.45 * period
         if cycle.ce:
-            margins.append(decode_margin(columns, edge, stop, vdd))
+            margin, replica = decode_margin(columns, edge, stop, vdd)
+            margins.append(margin)
+            shares.append(margin / replica)
         if cycle.kind != "read":
             continue
         if cycle.counted == "access":
@@ -87,11 +92,12 @@ def judge(columns, cycles):
         "access_fall_ns": max(falling) * 1e9,
         "split_mv": min(splits) * 1e3,
         "decode_margin_ns": min(margins) * 1e9,
+        "decode_margin_pct": min(shares) * 100,
     }
 
 
 def needed(cycles):
-    names = ["vdd", "clk", "sae", "wl_en"] + LINES + [f"dout{bit}" for bit in range(sequence.BITS)]
+    names = ["vdd", "clk", "sae", "wl_en", "replica"] + LINES + [f"dout{bit}" for bit in range(sequence.BITS)]
     for cycle in cycles:
         if cycle.counted == "access":
             for bit in range(sequence.BITS):
@@ -106,13 +112,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         cycles = sequence.get(args.sequence)
-        figures = judge(waves.load(args.table, needed(cycles)), cycles)
-    except (waves.WaveError, ValueError) as error:
+    except ValueError as error:
         print(f"access: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return waves.report("access", args.table, needed(cycles), cycles, judge, "{:.6g}")
 
 
 if __name__ == "__main__":

@@ -54,13 +54,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
     needed = ["vdd", "clk"] + [f"dout{bit}" for bit in range(sequence.BITS)]
     try:
-        figures = judge(waves.load(args.table, needed), sequence.get(args.sequence))
-    except (waves.WaveError, ValueError) as error:
+        cycles = sequence.get(args.sequence)
+    except ValueError as error:
         print(f"function: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value}")
-    return 0
+    return waves.report("function", args.table, needed, cycles, judge)
 
 
 if __name__ == "__main__":

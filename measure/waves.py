@@ -2,6 +2,7 @@
 # waves.py  Reading and probing ngspice wrdata tables
 # -----------------------------------------------------------------------------
 
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -94,3 +95,19 @@ def settled_at(time, values, start, stop, final_high, vdd, band=0.1):
 
 def clock_edges(time, clock, vdd):
     return crossings(time, clock, vdd / 2, rising=True)
+
+
+def report(tag, table, needed, cycles, judge, form="{}"):
+    """Load a table, judge it against a sequence and print its figures.
+
+    Returns the exit status of a post script: 1 when the table can't give
+    the figures, with the reason on stderr.
+    """
+    try:
+        figures = judge(load(table, needed), cycles)
+    except ValueError as error:
+        print(f"{tag}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {form.format(value)}")
+    return 0

@@ -29,7 +29,7 @@ def build(rise=2.0e-9, fall=3.0e-9, late_line=None, split_slope=0.1 / 1e-9):
     columns = {"time": time, "vdd": np.full(time.shape, vdd), "clk": wf.clock(len(run)).sample(time)}
     outputs = [wf.Signal(0.0) for _ in range(8)]
     lines = {name: wf.Signal(0.0) for name in access.LINES}
-    enable, sense = wf.Signal(0.0), wf.Signal(0.0)
+    enable, sense, replica = wf.Signal(0.0), wf.Signal(0.0), wf.Signal(0.0)
     bitlines = {}
     for index, cycle in enumerate(run):
         start = wf.edge(index)
@@ -44,6 +44,7 @@ def build(rise=2.0e-9, fall=3.0e-9, late_line=None, split_slope=0.1 / 1e-9):
             lines[name].to(start + when - 0.3e-9, vdd - level, ramp=0.1e-9)
             lines[name].to(start + when - 0.2e-9, level, ramp=0.2e-9 - wf.EDGE)
         enable.to(start + 1.1e-9 - wf.EDGE / 2, vdd).to(start + wf.PERIOD / 2, 0.0)
+        replica.to(start + 1.0e-9 - wf.EDGE / 2, vdd).to(start + wf.PERIOD / 2, 0.0)
         sense.to(start + 1.5e-9 - wf.EDGE / 2, vdd).to(start + wf.PERIOD / 2, 0.0)
         if cycle.counted == "access":
             delay = rise if cycle.expect else fall
@@ -57,7 +58,7 @@ def build(rise=2.0e-9, fall=3.0e-9, late_line=None, split_slope=0.1 / 1e-9):
         else:
             for signal, byte in zip(outputs, [cycle.expect] * 8):
                 signal.to(start + 1e-9, 0.0)
-    for name, signal in {**lines, "wl_en": enable, "sae": sense, **bitlines}.items():
+    for name, signal in {**lines, "wl_en": enable, "sae": sense, "replica": replica, **bitlines}.items():
         columns[name] = signal.sample(time)
     for bit, signal in enumerate(outputs):
         columns[f"dout{bit}"] = signal.sample(time)
@@ -71,6 +72,7 @@ def test_known_access_split_and_margin():
     assert figures["access_ns"] == pytest.approx(3.0, abs=0.01)
     assert figures["split_mv"] == pytest.approx(100.0, abs=3)
     assert figures["decode_margin_ns"] == pytest.approx(0.3, abs=0.01)
+    assert figures["decode_margin_pct"] == pytest.approx(30.0, abs=1)
 
 
 def test_worse_direction_in_other_order():

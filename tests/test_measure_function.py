@@ -90,3 +90,7 @@ def test_sequences_count_the_rows_bits():
     assert sum(8 for c in short if c.counted == "bits_correct") == 64
     assert short[sequence.RESET_CYCLES].kind == "write"
     assert any(c.reset_late for c in short)
+
+
+def test_cli_fails_on_unknown_sequence(tmp_path):
+    assert function.main(["nosuch", str(tmp_path / "waves.txt")]) == 1

@@ -1,0 +1,37 @@
+.. ----------------------------------------------------------------------------
+.. design_notes.rst  Failures met in design, with cause and fix
+.. ----------------------------------------------------------------------------
+
+Design notes
+============
+
+Each failure met while the macro was brought up is kept here, with its cause
+and its fix. Figures name the run that showed them.
+
+1 Decoder wire loads with clashing names
+----------------------------------------
+
+The first whole-macro run of function_short stopped before the transient with
+ngspice's "device already exists". The generator of row_decoder.spice named
+the wire load of input buffer B0 and that of predecoder line B0 both CWB0.
+The predecoder line loads are now named CWP followed by the line.
+
+2 Write trip read low with coarse time steps
+--------------------------------------------
+
+With the default maximum time step, the write_trip transient stepped over the
+flip of the cell and placed the trip up to 25 mV low. The bitline ramp now
+takes 2 us with a maximum step of 0.2 ns, which reads about 4 mV below the DC
+sweep, the safe side of the row.
+
+3 Cost of the whole-macro transients
+------------------------------------
+
+The macro holds about 3,000 MOSFETs, and each ngspice run of it takes about
+2.2 GB. With a print step of 20 ps, ngspice also held its internal step to
+20 ps, and function_short took 12 minutes at tt in fast mode. The function
+benches now print every 100 ps and read_access every 50 ps, which leaves the
+internal step to ngspice's error control. On the same read at ss_cold, -40 C,
+1.71 V, read_access moved from 2.061 ns (10 ps) to 2.128 ns (50 ps), and the
+decode margin from 0.2431 to 0.2429 ns. The coarser step reads access about
+3% long, the safe side of the row.
