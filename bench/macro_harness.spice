@@ -5,6 +5,10 @@
 * real edges and a real source impedance. Each dout drives a kit buffer
 * input and 10 fF of wire, as the next stage would.
 
+* Device bypass skips the model of a device whose terminals moved less than
+* the tolerances. It cut the run time of the macro by about a fifth.
+.option bypass=1
+
 .param tedge=100p
 .param per={10n+10n*mode}
 

@@ -10,7 +10,7 @@ read_access: clock to valid data, bitline split and decode margin
 .include stimulus/read_access.spice
 .include macro_harness.spice
 
-.save v(xdut.xtiming.done) v(vdd) v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5)
+.save v(xdut.xtiming.arrived) v(vdd) v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5)
 + v(dout6) v(dout7) v(xdut.sae) v(xdut.wl_en) v(xdut.sel) v(xdut.sel_n) v(xdut.xdecode.pa0) v(xdut.xdecode.pa1)
 + v(xdut.xdecode.pa2) v(xdut.xdecode.pa3) v(xdut.xdecode.pb0) v(xdut.xdecode.pb1) v(xdut.xdecode.pb2) v(xdut.xdecode.pb3) v(xdut.xslice0.xcolumn.bl) v(xdut.xslice0.xcolumn.blb)
 + v(xdut.xcolumn0.bl) v(xdut.xcolumn0.blb) v(xdut.xslice1.xcolumn.bl) v(xdut.xslice1.xcolumn.blb) v(xdut.xcolumn1.bl) v(xdut.xcolumn1.blb) v(xdut.xslice2.xcolumn.bl) v(xdut.xslice2.xcolumn.blb)
@@ -35,7 +35,7 @@ let dout6 = v(dout6)
 let dout7 = v(dout7)
 let sae = v(xdut.sae)
 let wl_en = v(xdut.wl_en)
-let replica = v(xdut.xtiming.done)
+let replica = v(xdut.xtiming.arrived)
 let sel = v(xdut.sel)
 let sel_n = v(xdut.sel_n)
 let pa0 = v(xdut.xdecode.pa0)

@@ -10,7 +10,8 @@ sense_offset: sense amplifier input offset from one staircase transient
 * -----------------------------------------------------------------------------
 
 * Each step precharges, applies a split, fires sae and keeps dout until the
-* next precharge. The split dl - dlb runs from first in stride increments.
+* next precharge. The split dl - dlb runs from first in stride increments, and
+* a positive offset_mv means dl must exceed dlb by that much to read 1.
 .param steps=121  first=-60m  stride=1m  common=40m
 .param period=5n  t_dev=1.2n  t_fire=3.4n  t_close=4.8n  edge=100p
 .csparam steps={steps} first={first} stride={stride}
@@ -81,17 +82,19 @@ Xsa   dl  dlb sae dout vdd vss sense_amp
 Xload dout vss vss vdd vdd dout_load sky130_fd_sc_hd__buf_2
 Cdout dout vss 10f
 
+* dout starts low
 .ic v(xsa.hold)=0 v(xsa.hold_b)={vdd}
 
 * -----------------------------------------------------------------------------
 * Time step
 * -----------------------------------------------------------------------------
 
-* Breakpoints every 100 ps while the latch resolves. Without them the step
+* Breakpoints every 50 ps while the latch resolves. Without them the step
 * control strides across the decision and flips steps near the offset.
-Vpace pace 0 PWL(0 0 {t_fire} 0 {t_fire+100p} 1m {t_fire+200p} 0 {t_fire+300p} 1m
-+ {t_fire+400p} 0 {t_fire+500p} 1m {t_fire+600p} 0 {t_fire+700p} 1m {t_fire+800p} 0
-+ {period} 0) r=0
+Vpace pace 0 PWL(0 0 {t_fire} 0 {t_fire+50p} 1m {t_fire+100p} 0 {t_fire+150p} 1m
++ {t_fire+200p} 0 {t_fire+250p} 1m {t_fire+300p} 0 {t_fire+350p} 1m {t_fire+400p} 0
++ {t_fire+450p} 1m {t_fire+500p} 0 {t_fire+550p} 1m {t_fire+600p} 0
++ {t_fire+650p} 1m {t_fire+700p} 0 {t_fire+750p} 1m {t_fire+800p} 0 {period} 0) r=0
 Rpace pace 0 1k
 
 .control

@@ -35,3 +35,14 @@ internal step to ngspice's error control. On the same read at ss_cold, -40 C,
 1.71 V, read_access moved from 2.061 ns (10 ps) to 2.128 ns (50 ps), and the
 decode margin from 0.2431 to 0.2429 ns. The coarser step reads access about
 3% long, the safe side of the row.
+
+4 Decode margin short of its aim at ss, -40 C, 1.45 V
+------------------------------------------------------
+
+The first replica gave a decode margin of 0.381 ns at ss_cold, -40 C,
+1.45 V, low-voltage mode, which is 23.3% of the replica's own delay from clk
+to its end (read_access, signoff sim at ss_cold). The aim is 25% at ss and fs,
+-40 C, 1.45 V. Two inverters now follow the point where both replica ends
+have arrived. The same run then gave 0.495 ns, or 30.4%, and access grew from
+4.72 to 4.84 ns. At fs_cold, -40 C, 1.45 V the first replica already gave
+29.9%.
