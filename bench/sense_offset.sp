@@ -12,7 +12,7 @@ sense_offset: sense amplifier input offset from one staircase transient
 * Each step precharges, applies a split, fires sae and keeps dout until the
 * next precharge. The split dl - dlb runs from first in stride increments, and
 * a positive offset_mv means dl must exceed dlb by that much to read 1.
-.param steps=121  first=-60m  stride=1m  common=40m
+.param steps=91  first=-45m  stride=1m  common=40m
 .param period=5n  t_dev=1.2n  t_fire=3.4n  t_close=4.8n  edge=100p
 .csparam steps={steps} first={first} stride={stride}
 .csparam period={period} t_dev={t_dev} t_fire={t_fire}

@@ -8,7 +8,8 @@
 .subckt sense_amp dl dlb sae dout vdd vss
 
 * isolation, open while sae is low
-* 1 um recharges a discharged sense node from the data line within 2 ns at ss, 1.45 V
+* 1 um adds 0.2 mV sigma, and a discharged sense node is back within 0.5 mV of
+* its data line 3.5 ns after sae falls at ss, -40 C, 1.45 V
 XPIL  dl      sae     sense   vdd  sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 XPIR  dlb     sae     sense_b vdd  sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 
@@ -27,7 +28,8 @@ XPR   sense_b sense   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29
 XNT   tail    sae     vss     vss  sky130_fd_pr__nfet_01v8 w=3.0  l=0.15 ad=0.87   as=0.87   pd=6.58 ps=6.58
 
 * sense node inverters
-* trip near vdd/2, below the dip of the winning node while the latch resolves
+* trip near vdd/2, the winning node dips to about vdd/2 on small splits and
+* then half-opens its stack at most
 XNIL  fall    sense   vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPIL2 fall    sense   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNIR  fall_b  sense_b vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -48,7 +50,7 @@ XNHB  hold_b  hold    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 XPHB  hold_b  hold    vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * output buffer
-* a kit buf_2 input and 10 fF of wire, rising and falling within 0.1 ns
+* a kit buf_2 input and 10 fF of wire, edges of 0.2 ns at ss, -40 C, 1.45 V
 XNO   dout    hold_b  vss     vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPO   dout    hold_b  vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
