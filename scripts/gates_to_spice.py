@@ -23,13 +23,18 @@ class NetlistError(Exception):
 # Kit cell library
 # =============================================================================
 
-def read_cell_ports(path):
-    """Port order of every .subckt in the kit's SPICE cell library."""
+def read_text(path, what):
+    """Whole text of a file, or a NetlistError naming what it should hold."""
     try:
         with open(path) as handle:
-            text = handle.read()
+            return handle.read()
     except OSError as error:
-        raise NetlistError(f"cannot read cell library {path}: {error.strerror}")
+        raise NetlistError(f"cannot read {what} {path}: {error.strerror}")
+
+
+def read_cell_ports(path):
+    """Port order of every .subckt in the kit's SPICE cell library."""
+    text = read_text(path, "cell library")
 
     # join continuation lines
     text = re.sub(r"\n\+", " ", text)
@@ -332,11 +337,7 @@ class Parser:
 
 
 def read_netlist(path):
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise NetlistError(f"cannot read netlist {path}: {error.strerror}")
+    text = read_text(path, "netlist")
     return Parser(tokenize(strip_comments(text))).modules()
 
 
