@@ -78,7 +78,9 @@ The findings are listed below.
      - Minor
      - Offset from one staircase transient a sample, read_access on the
        fewest cycles, planted faults on short rows.
-     - Seconds of each check from report.json, in the README.
+     - Seconds of each check from report.json, in the README. The first
+       full run took 53 minutes, set by one 35-minute function_full run, and
+       stands as ci_time on signoff/pending.
    * - C1
      - The SPICE controller comes from the synthesised netlist, with no
        clock tree or port buffers. The routed controller delays the address

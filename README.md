@@ -44,29 +44,61 @@ kit's own mismatch for that device size.
 The figures below come from the schematic, with junction areas on every
 project MOSFET and estimated wire loads. The column slice is not drawn yet, so
 read access, bitline split and supply current are schematic figures with
-estimated wire loads, not extracted ones. Each figure names the run that made
-it. Monte Carlo rows use 200 samples (100 for the sense amplifier) with
-signoff's fixed seeds.
+estimated wire loads, not extracted ones. Every figure is from the sign-off
+run of `.ci/run` on a clean clone on 2026-12-25 (`signoff run
+signoff/bilevel_store.toml -j 8`, report.json), which ran each row at every
+corner of the limits file: tt, ss_cold, ff_hot, sf_hot and fs_cold, with
+read_access at both -40 and 85 C. Monte Carlo rows use 200 samples (100 for
+the sense amplifier) with signoff's fixed seeds.
 
 | Row | Limit | Worst figure | Where | Run |
 |---|---|---|---|---|
-| Read SNM, mean minus 4 sigma, 1.45 V | at least 30 mV | 235.9 mV | sf_hot | read_snm, 200 samples per corner, schematic |
-| Read SNM, mean minus 5 sigma, 1.45 V (stretch) | at least 30 mV | 223.5 mV | sf_hot | read_snm, as above |
-| Write trip, mean minus 4 sigma, 1.45 V | at least 100 mV | 323.4 mV | fs_cold | write_trip, 200 samples per corner, schematic |
-| SNM budget sigma, 1.45 V | reported | 17.5 to 18.9 mV | all corners | snm_budget, nominal, schematic |
-| Read access, 1.71 V, fast mode | at most 4 ns | 2.06 ns | ss_cold, -40 C | read_access, schematic |
-| Read access, 1.45 V, low-voltage mode | at most 9 ns | 4.67 ns | ss_cold, -40 C | read_access, schematic |
-| Bitline split at sae, 1.45 V | at least 90 mV | 1481 mV | ss_cold, -40 C | read_access, schematic |
-| Decode margin, fast mode (project row) | at least 0.1 ns | 0.24 ns | ss_cold, -40 C | read_access, schematic |
-| Decode margin, low-voltage mode (project row) | at least 0.1 ns | 0.37 ns | ss_cold, -40 C | read_access, schematic |
-| Sense offset sigma | at most 15 mV | see 2.1 | | sense_offset, 100 samples |
-| Supply current, 100 MHz, 1.8 V | at most 0.3 mA | 0.256 mA | tt | supply_current, schematic |
+| Read SNM, mean minus 4 sigma, 1.45 V | at least 30 mV | 232.2 mV | worst mean (sf_hot) less 4 times worst sigma (fs_cold) | read_snm, schematic |
+| Read SNM, mean minus 5 sigma, 1.45 V (stretch) | at least 30 mV | 218.8 mV | as above | read_snm, schematic |
+| Write trip, mean minus 4 sigma, 1.45 V | at least 100 mV | 323.1 mV | worst mean (fs_cold) less 4 times worst sigma (ss_cold) | write_trip, schematic |
+| SNM budget sigma, 1.45 V | reported | 17.5 to 18.8 mV | all corners | snm_budget, nominal, schematic |
+| Read access, fast mode | at most 4 ns | 2.19 ns | ss_cold, -40 C, 1.71 V | read_access, schematic |
+| Read access, low-voltage mode | at most 9 ns | 4.84 ns | ss_cold, -40 C, 1.45 V | read_access, schematic |
+| Bitline split at sae, 1.45 V | at least 90 mV | 1480 mV | sf_hot, -40 C | read_access, schematic |
+| Decode margin, fast mode (project row) | at least 0.1 ns | 0.237 ns | ff_hot corner at -40 C, 1.71 V | read_access, schematic |
+| Decode margin, low-voltage mode (project row) | at least 0.1 ns | 0.328 ns | ff_hot corner at -40 C, 1.45 V | read_access, schematic |
+| Sense offset sigma, 1.45 V | at most 15 mV | 5.90 mV | tt | sense_offset, schematic |
+| Supply current, 100 MHz, 1.8 V | at most 0.3 mA | 0.257 mA | tt | supply_current, schematic |
 | Array standby leakage, 1.89 V, 85 C (stretch) | at most 1 uA | 0.029 uA | ff_hot | standby_leakage, schematic |
 | Checkerboard and inverse, 32 words | 512 bits | 512 bits | tt, both modes | function_full, schematic |
-| Words 0, 1, 30, 31, both patterns | 64 bits | 64 bits | tt, both modes | function_short, schematic |
+| Words 0, 1, 30, 31, both patterns | 64 bits | 64 bits | every corner, both modes | function_short, schematic |
+| Reset during a read keeps words 0 and 1 (project row) | 16 bits | 16 bits | every corner, both modes | function_short, schematic |
+| dout holds through writes and idle cycles (project row) | 40 bits | 40 bits | every corner, both modes | function_short, schematic |
 
-These runs were made with `signoff sim` one bench and one corner at a time;
-the sign-off run of CI repeats every row at every corner of the limits file.
+At ss and fs, -40 C, 1.45 V, the decode margin is 30.4% and 29.9% of the
+replica's own delay, against an aim of 25% (doc/design_notes.rst, note 4,
+from single-corner runs of `signoff sim`).
+
+### 2.1 Time of the sign-off run
+
+report.json gives the seconds of each check: the spec check took 3107 s
+(51.8 minutes) on 8 cores, and every other check 0 s. The whole of `.ci/run`
+took about 53 minutes, against the plan's aim of 30. The core-minutes of each
+bench below were read from the run folders of the same run (from the time a
+deck was written to the time its log was closed).
+
+| Benches | Runs | Plan, core-minutes | Run, core-minutes |
+|---|---|---|---|
+| read_snm, write_trip | 2000 | 24 | 11.0 |
+| sense_offset | 1000 | 25 | 50.2 |
+| read_access | 20 | 30 | 65.5 |
+| model | 10 | 25 | not built |
+| function_short | 10 | 40 | 59.6 |
+| function_full | 2 | 40 | 61.7 |
+| Others (snm_budget, supply_current, standby_leakage) | 7 | 25 with flow and slice checks | 7.3 |
+| Planted faults | | 40 | not built |
+| Total | | 250 | 255 |
+
+The run is set by function_full in low-voltage mode, one ngspice run of 35
+minutes that can't be split across cores. It started 17 minutes into the
+spec check, after the Monte Carlo rows and read_access, and ended 22 minutes
+after every other run. The time over the aim
+is listed on signoff/pending.
 
 ## 3 Tools and set-up
 
