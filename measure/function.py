@@ -26,14 +26,13 @@ def judge(columns, cycles):
     time = columns["time"]
     vdd = float(np.max(columns["vdd"]))
     edges = waves.clock_edges(time, columns["clk"], vdd)
-    clocked = [cycle for cycle in cycles if cycle.tags.get("clock", True)]
-    if len(edges) != len(clocked):
-        raise waves.WaveError(f"{len(edges)} rising clock edges for {len(clocked)} cycles")
+    if len(edges) != len(cycles):
+        raise waves.WaveError(f"{len(edges)} rising clock edges for {len(cycles)} cycles")
     period = float(np.median(np.diff(edges)))
     figures = {"hold_bits_correct": 0}
     figures.update({cycle.counted: 0 for cycle in cycles if cycle.counted})
     last_read = None
-    for edge, cycle in zip(edges, clocked):
+    for edge, cycle in zip(edges, cycles):
         when = edge + SAMPLE * period
         levels = [waves.value_at(time, columns[f"dout{bit}"], when) for bit in range(sequence.BITS)]
         if cycle.kind == "read":

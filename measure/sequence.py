@@ -8,7 +8,7 @@ quarter period before their edge. A cycle may pull rst_n low late in its high
 phase, which is how a reset lands on an open access.
 """
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 WORDS = 32
 BITS = 8
@@ -27,7 +27,6 @@ class Cycle:
     expect: int = None        # dout at the end of a read, when judged
     counted: str = ""         # which figure judges this read
     hold: bool = False        # dout must still hold the last read
-    tags: dict = field(default_factory=dict)
 
 
 def checkerboard(word, inverse=False):

@@ -56,8 +56,7 @@ def signals(cycles):
             inputs["rst_n"].append((edge + 0.4, 0))
         else:
             inputs["rst_n"].append((setup, cycle.rst_n))
-        if cycle.tags.get("clock", True):
-            clock += [(edge, 1), (edge + 0.5, 0)]
+        clock += [(edge, 1), (edge + 0.5, 0)]
     return clock, inputs
 
 
