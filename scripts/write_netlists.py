@@ -2,8 +2,9 @@
 # -----------------------------------------------------------------------------
 # write_netlists.py  Types out the regular netlists of the macro
 # -----------------------------------------------------------------------------
-"""Writes circuit/row_decoder.spice, circuit/column.spice and
-circuit/bilevel_store.spice. Run from the project root: make netlists."""
+"""Writes circuit/row_decoder.spice, circuit/column_core.spice,
+circuit/column.spice and circuit/bilevel_store.spice. Run from the project
+root: make netlists."""
 
 import sys
 from pathlib import Path
@@ -79,15 +80,18 @@ def row_decoder():
     return lines
 
 
-def column():
-    lines = header("column.spice", "Sixteen cells, precharge and one mux leg")
+def column_core():
+    lines = header("column_core.spice", "Sixteen cells, precharge and one mux leg")
     wordlines = " ".join(f"wl{r}" for r in range(ROWS))
     lines += [
+        "* No wire loads here. The drawn slice takes its own from extraction, and",
+        "* the schematic neighbour columns take theirs from column.spice.",
+        "",
         ".include bitcell.spice",
         ".include precharge.spice",
         ".include column_mux.spice",
         "",
-        f".subckt column {wordlines} pre_n sel sel_n dl dlb vdd vss",
+        f".subckt column_core {wordlines} pre_n sel sel_n bl blb dl dlb vdd vss",
     ]
     lines.append("* cells")
     for row in range(ROWS):
@@ -97,6 +101,20 @@ def column():
         "* periphery",
         "Xpre bl blb pre_n vdd precharge",
         "Xmux bl blb sel sel_n dl dlb vdd vss column_mux",
+        ".ends column_core",
+        "",
+    ]
+    return lines
+
+
+def column():
+    lines = header("column.spice", "Column core with estimated wire loads")
+    wordlines = " ".join(f"wl{r}" for r in range(ROWS))
+    lines += [
+        ".include column_core.spice",
+        "",
+        f".subckt column {wordlines} pre_n sel sel_n dl dlb vdd vss",
+        f"Xcore {wordlines} pre_n sel sel_n bl blb dl dlb vdd vss column_core",
         "",
         "* wire loads",
         "CWBL  bl  vss 10f  $ 45 um of metal2 over 16 cells, with coupling to neighbours",
@@ -120,9 +138,10 @@ def macro():
         ".include wordline_driver.spice",
         ".include timing_chain.spice",
         "",
-        "* Word w sits in row w/2. Even words use the column inside each slice,",
-        "* odd words the neighbouring column. The controller is the synthesised",
-        "* netlist, subcircuit control, on its own supply vdd_logic.",
+        "* Word w sits in row w/2. sel follows addr[0], so odd words use the",
+        "* column inside each slice and even words the neighbouring column. The",
+        "* controller is the synthesised netlist, subcircuit control, on its own",
+        "* supply vdd_logic.",
         "",
     ]
     addr = " ".join(f"addr{i}" for i in range(5))
@@ -170,7 +189,9 @@ def macro():
 
 def main():
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else "circuit")
-    for name, lines in (("row_decoder", row_decoder()), ("column", column()), ("bilevel_store", macro())):
+    netlists = (("row_decoder", row_decoder()), ("column_core", column_core()), ("column", column()),
+                ("bilevel_store", macro()))
+    for name, lines in netlists:
         (folder / f"{name}.spice").write_text("\n".join(lines))
 
 

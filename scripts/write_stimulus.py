@@ -91,7 +91,7 @@ def array_state():
     for column in range(16):
         for row in range(16):
             one = (row + column) % 2
-            cell = f"xcol{column}.xcell{row}"
+            cell = f"xcol{column}.xcore.xcell{row}"
             lines.append(f".ic v({cell}.q)={level(one)} v({cell}.qb)={level(1 - one)}")
     return "\n".join(lines) + "\n"
 
