@@ -6,8 +6,10 @@
 * input and 10 fF of wire, as the next stage would.
 
 * Device bypass skips the model of a device whose terminals moved less than
-* the tolerances. It cut the run time of the macro by about a fifth.
-.option bypass=1
+* the tolerances. It cut the run time of the macro by about a fifth. The KLU
+* sparse solver cut function_short in low-voltage mode at tt from about 6 to
+* 2.4 minutes with the same bits.
+.option bypass=1 klu
 
 .param tedge=100p
 .param per={10n+10n*mode}

@@ -5,8 +5,8 @@
 
 Access runs from clk at vdd/2 to the last dout bit settling within 10% of its
 final rail, on reads that change every bit, the worse of both directions.
-The split is the bitline difference of the selected column at sae crossing
-vdd/2. The decode margin runs from the last predecoder or select line settling
+The split is the difference of each bit's data lines, the sense amplifier's
+inputs, at sae crossing vdd/2. The decode margin runs from the last predecoder or select line settling
 within 10% of its rail to wl_en crossing vdd/2, in every access cycle. Its
 share is taken of the replica's delay, from clk to the replica's end.
 """
@@ -21,8 +21,8 @@ from . import sequence, waves
 LINES = [f"pa{i}" for i in range(4)] + [f"pb{i}" for i in range(4)] + ["sel", "sel_n"]
 
 
-def bitline_names(bit, column):
-    return f"bl{bit}c{column}", f"blb{bit}c{column}"
+def data_line_names(bit):
+    return f"dl{bit}", f"dlb{bit}"
 
 
 def access_times(columns, edge, stop, previous, expect, vdd):
@@ -37,12 +37,12 @@ def access_times(columns, edge, stop, previous, expect, vdd):
     return rising, falling
 
 
-def split(columns, edge, stop, cycle, vdd):
+def split(columns, edge, stop, vdd):
     time = columns["time"]
     fire = waves.first_crossing(time, columns["sae"], vdd / 2, True, edge, stop)
     values = []
     for bit in range(sequence.BITS):
-        true, comp = bitline_names(bit, cycle.address & 1)
+        true, comp = data_line_names(bit)
         values.append(abs(waves.value_at(time, columns[true], fire) - waves.value_at(time, columns[comp], fire)))
     return min(values)
 
@@ -82,7 +82,7 @@ def judge(columns, cycles):
             up, down = access_times(columns, edge, edge + 0.95 * period, previous, cycle.expect, vdd)
             rising += up
             falling += down
-            splits.append(split(columns, edge, stop, cycle, vdd))
+            splits.append(split(columns, edge, stop, vdd))
         previous = cycle.expect
     if not rising or not falling or not margins:
         raise waves.WaveError("the sequence holds no access in one direction, or no access cycle")
@@ -96,13 +96,11 @@ def judge(columns, cycles):
     }
 
 
-def needed(cycles):
-    names = ["vdd", "clk", "sae", "wl_en", "replica"] + LINES + [f"dout{bit}" for bit in range(sequence.BITS)]
-    for cycle in cycles:
-        if cycle.counted == "access":
-            for bit in range(sequence.BITS):
-                names += bitline_names(bit, cycle.address & 1)
-    return list(dict.fromkeys(names))
+def needed():
+    names = ["vdd", "clk", "sae", "wl_en", "replica"] + LINES
+    for bit in range(sequence.BITS):
+        names += [f"dout{bit}", *data_line_names(bit)]
+    return names
 
 
 def main(argv=None):
@@ -115,7 +113,7 @@ def main(argv=None):
     except ValueError as error:
         print(f"access: {error}", file=sys.stderr)
         return 1
-    return waves.report("access", args.table, needed(cycles), cycles, judge, "{:.6g}")
+    return waves.report("access", args.table, needed(), cycles, judge, "{:.6g}")
 
 
 if __name__ == "__main__":

@@ -101,12 +101,14 @@ def function_short():
 def read_access():
     """The fewest cycles for access in both directions and the decode margin.
 
-    Words 1 and 30 differ in every address bit. The second and third reads
-    change every dout bit, upward and then downward.
+    Words 1 and 31 differ in every row bit and sit in the column inside each
+    slice, the drawn one. The second and third reads change every dout bit,
+    upward and then downward. The write of word 30 between them switches the
+    column select both ways, so the decode margin covers the select lines.
     """
     cycles = reset_cycles()
-    cycles += [write(1, 0x00), write(30, 0xFF)]
-    cycles += [read(1, 0x00, counted=""), read(30, 0xFF, counted="access"), read(1, 0x00, counted="access")]
+    cycles += [write(1, 0x00), write(30, 0x5A), write(31, 0xFF)]
+    cycles += [read(1, 0x00, counted=""), read(31, 0xFF, counted="access"), read(1, 0x00, counted="access")]
     return cycles
 
 

@@ -17,6 +17,9 @@ from measure import sequence  # noqa: E402
 
 EDGE = "tedge"
 
+# Benches whose edges are measured, with the steps of their pace source
+PACED = {"read_access": 250}
+
 
 def level(bit):
     return "{vdd}" if bit else "0"
@@ -60,6 +63,20 @@ def signals(cycles):
     return clock, inputs
 
 
+def pace(steps):
+    """A source whose breakpoints hold ngspice's step to a share of the period
+    through the high phase of every cycle. It drives only a resistor.
+    """
+    points = ["0 0"]
+    for index in range(1, steps + 1):
+        points.append(f"{{{0.5 * index / steps:.5g}*per}} {index % 2}m")
+    points.append("{per} 0")
+    lines = ["Vpace pace 0 PWL("]
+    lines += [f"+ {' '.join(points[start:start + 8])}" for start in range(0, len(points), 8)]
+    lines += ["+ ) r=0 td={per}", "Rpace pace 0 1k"]
+    return lines
+
+
 def deck_text(name):
     cycles = sequence.get(name)
     clock, inputs = signals(cycles)
@@ -76,6 +93,8 @@ def deck_text(name):
     lines += pwl("Vs_clk", "s_clk", clock)
     for signal, changes in inputs.items():
         lines += pwl(f"Vs_{signal}", f"s_{signal}", changes)
+    if name in PACED:
+        lines += ["", "* step pace", *pace(PACED[name])]
     return "\n".join(lines) + "\n"
 
 

@@ -13,16 +13,17 @@ def run_cycles():
     return [
         sequence.Cycle("reset", rst_n=0),
         sequence.read(1, 0x00, counted=""),
-        sequence.read(30, 0xFF, counted="access"),
+        sequence.read(31, 0xFF, counted="access"),
         sequence.read(1, 0x00, counted="access"),
     ]
 
 
-def build(rise=2.0e-9, fall=3.0e-9, late_line=None, split_slope=0.1 / 1e-9):
+def build(rise=2.0e-9, fall=3.0e-9, late_line=None, splits=(0.1, 0.1)):
     """dout settles rise or fall after each access read's edge. The predecoder
     and select lines settle 0.8 ns after each edge and wl_en crosses 1.1 ns
-    after it. blb of the selected column falls at split_slope from 0.5 ns;
-    sae crosses vdd/2 at 1.5 ns, giving a split of split_slope * 1 ns."""
+    after it. On the n-th access read one data line of every bit falls from
+    0.5 ns at splits[n] volts per ns (dlb on reads of 1, dl on reads of 0);
+    sae crosses vdd/2 at 1.5 ns, giving a split of splits[n] volts."""
     run = run_cycles()
     time = wf.grid(len(run))
     vdd = wf.VDD
@@ -30,7 +31,8 @@ def build(rise=2.0e-9, fall=3.0e-9, late_line=None, split_slope=0.1 / 1e-9):
     outputs = [wf.Signal(0.0) for _ in range(8)]
     lines = {name: wf.Signal(0.0) for name in access.LINES}
     enable, sense, replica = wf.Signal(0.0), wf.Signal(0.0), wf.Signal(0.0)
-    bitlines = {}
+    data_lines = {name: wf.Signal(vdd) for bit in range(8) for name in access.data_line_names(bit)}
+    reads = iter(splits)
     for index, cycle in enumerate(run):
         start = wf.edge(index)
         if not cycle.ce:
@@ -50,15 +52,15 @@ def build(rise=2.0e-9, fall=3.0e-9, late_line=None, split_slope=0.1 / 1e-9):
             delay = rise if cycle.expect else fall
             for bit, signal in enumerate(outputs):
                 signal.to(start + delay - wf.EDGE * 0.9, vdd * ((cycle.expect >> bit) & 1))
+            slope = next(reads) / 1e-9
             for bit in range(8):
-                true, comp = access.bitline_names(bit, cycle.address & 1)
-                bitlines.setdefault(true, wf.Signal(vdd))
-                droop = wf.Signal(vdd).to(start + 0.5e-9, vdd - split_slope * 2e-9, ramp=2e-9).to(start + 4e-9, vdd)
-                bitlines[comp] = droop
+                true, comp = access.data_line_names(bit)
+                falling = data_lines[comp if (cycle.expect >> bit) & 1 else true]
+                falling.to(start + 0.5e-9, vdd - slope * 2e-9, ramp=2e-9).to(start + 4e-9, vdd)
         else:
             for signal, byte in zip(outputs, [cycle.expect] * 8):
                 signal.to(start + 1e-9, 0.0)
-    for name, signal in {**lines, "wl_en": enable, "sae": sense, "replica": replica, **bitlines}.items():
+    for name, signal in {**lines, "wl_en": enable, "sae": sense, "replica": replica, **data_lines}.items():
         columns[name] = signal.sample(time)
     for bit, signal in enumerate(outputs):
         columns[f"dout{bit}"] = signal.sample(time)
@@ -87,8 +89,25 @@ def test_line_settling_after_wl_en_gives_negative_margin():
     assert figures["decode_margin_ns"] == pytest.approx(-0.235, abs=0.01)
 
 
-def test_smaller_split_is_reported():
-    assert access.judge(*build(split_slope=0.05 / 1e-9))["split_mv"] == pytest.approx(50.0, abs=3)
+def test_smaller_split_is_reported_in_either_read():
+    assert access.judge(*build(splits=(0.05, 0.12)))["split_mv"] == pytest.approx(50.0, abs=3)
+    assert access.judge(*build(splits=(0.12, 0.05)))["split_mv"] == pytest.approx(50.0, abs=3)
+
+
+def test_split_is_taken_at_sae_not_later():
+    columns, run = build(splits=(0.1, 0.1))
+    columns["sae"] = np.roll(columns["sae"], int(1e-9 / wf.STEP))
+    # sae one ns later sees the lines 2 ns into their 0.2 V ramp
+    assert access.judge(columns, run)["split_mv"] == pytest.approx(200.0, abs=5)
+
+
+def test_missing_data_line_fails(tmp_path):
+    columns, run = build()
+    names = [name for name in columns if name != "dlb5"]
+    path = tmp_path / "waves.txt"
+    table = np.column_stack([columns[name] for name in names])
+    np.savetxt(path, table, header=" ".join(names), comments="")
+    assert access.main([str(path)]) == 1
 
 
 def test_unsettled_dout_fails():
