@@ -7,9 +7,20 @@ VENV        := build/venv
 PY          := $(VENV)/bin/python
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN        := signoff/bilevel_store.toml
-JOBS        ?= $(shell nproc)
 
-.PHONY: all venv netlists stimulus test sim check signoff clean
+# Job count
+# A whole-macro run holds about 2.4 GB in ngspice (rusage, extracted slice),
+# so the job count follows the memory available as well as the cores. A run
+# that the kernel ends for lack of memory voids the sign-off.
+MACRO_RUN_MB   ?= 2400
+MEMORY_KEEP_MB ?= 2048
+JOBS           ?= $(shell awk -v run=$(MACRO_RUN_MB) -v keep=$(MEMORY_KEEP_MB) \
+                    -v cores=$$(nproc) '/^MemAvailable:/ { \
+                    jobs = int(($$2 / 1024 - keep) / run); \
+                    if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; \
+                    print jobs }' /proc/meminfo)
+
+.PHONY: all venv netlists stimulus test sim check signoff crossings mismatch clean
 
 all: venv control netlists stimulus
 
@@ -44,6 +55,31 @@ signoff: all
 	  signoff run $$config -j $(JOBS) || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# Crossings, outside CI
+# Each entry is name:corner:settings. No kit resistor or capacitor model is
+# simulated, so the res and cap settings of a corner change nothing here.
+CROSSING_BENCHES := write_trip read_snm sense_offset read_access function_short
+CROSSINGS        := ss_85C:ss_cold:temp=85 \
+                    ff_m40C:ff_hot:temp=-40:vdd=1.89:mode=0 \
+                    sf_m40C:sf_hot:temp=-40 \
+                    fs_85C:fs_cold:temp=85 \
+                    ff_85C_low_1v55:ff_hot:temp=85:vdd=1.55:mode=1
+
+crossings: all
+	@mkdir -p build/crossings; for crossing in $(CROSSINGS); do \
+	  set -- $$(echo $$crossing | tr ':' ' '); name=$$1; corner=$$2; shift 2; \
+	  settings=""; for setting in "$$@"; do settings="$$settings --at $$setting"; done; \
+	  echo "== crossing $$name"; \
+	  signoff sim $(MAIN) $(CROSSING_BENCHES) --corner $$corner $$settings --samples 0 \
+	    -j $(JOBS) --out build/crossings/$$name > build/crossings/$$name.log 2>&1; \
+	  tail -n 40 build/crossings/$$name.log; \
+	done
+
+# Whole-macro mismatch, outside CI
+mismatch: all
+	signoff sim bench/mismatch.toml function_short --corner ss_cold --at vdd=1.45 \
+	  --at mode=1 -j $(JOBS) --out build/mismatch
 
 clean:
 	rm -rf build

@@ -8,7 +8,7 @@ function_full: all 32 words, checkerboard and inverse
 .include macro_harness.spice
 
 .save v(vdd) v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
-.tran 100p {tstop}
+.tran 1n {tstop}
 
 .control
 set wr_singlescale

@@ -17,8 +17,11 @@ from measure import sequence  # noqa: E402
 
 EDGE = "tedge"
 
-# Benches whose edges are measured, with the steps of their pace source
-PACED = {"read_access": 250}
+# Benches whose edges are measured
+# Fine steps are held from each rising edge of an access for the given share
+# of the period, and for longer in the reads that judge the access time.
+PACED = {"read_access": {"access": 0.2, "counted": 0.45}}
+PACE_STEP = 0.002
 
 
 def level(bit):
@@ -63,17 +66,23 @@ def signals(cycles):
     return clock, inputs
 
 
-def pace(steps):
-    """A source whose breakpoints hold ngspice's step to a share of the period
-    through the high phase of every cycle. It drives only a resistor.
+def pace(cycles, spans):
+    """A source whose breakpoints hold ngspice's step to PACE_STEP periods in
+    the measured windows only. It drives only a resistor.
     """
     points = ["0 0"]
-    for index in range(1, steps + 1):
-        points.append(f"{{{0.5 * index / steps:.5g}*per}} {index % 2}m")
-    points.append("{per} 0")
+    for index, cycle in enumerate(cycles):
+        if not cycle.ce:
+            continue
+        edge = index + 1
+        span = spans["counted"] if cycle.counted == "access" else spans["access"]
+        steps = round(span / PACE_STEP)
+        points += [f"{{{edge + step * PACE_STEP:.6g}*per}} {step % 2}m" for step in range(steps + 1)]
+        if steps % 2:
+            points.append(f"{{{edge + (steps + 1) * PACE_STEP:.6g}*per}} 0m")
     lines = ["Vpace pace 0 PWL("]
     lines += [f"+ {' '.join(points[start:start + 8])}" for start in range(0, len(points), 8)]
-    lines += ["+ ) r=0 td={per}", "Rpace pace 0 1k"]
+    lines += ["+ )", "Rpace pace 0 1k"]
     return lines
 
 
@@ -94,7 +103,7 @@ def deck_text(name):
     for signal, changes in inputs.items():
         lines += pwl(f"Vs_{signal}", f"s_{signal}", changes)
     if name in PACED:
-        lines += ["", "* step pace", *pace(PACED[name])]
+        lines += ["", "* step pace", *pace(cycles, PACED[name])]
     return "\n".join(lines) + "\n"
 
 

@@ -128,3 +128,14 @@ def test_cli_fails_on_garbled_table(tmp_path):
     path = tmp_path / "waves.txt"
     path.write_text("time v(clk)\nnot numbers\n")
     assert access.main([str(path)]) == 1
+
+
+def test_split_ignores_the_bitlines_of_either_leg():
+    # bitlines of the two legs with splits far from the data lines' 100 mV,
+    # the smaller one on the leg that the other read uses
+    for legs in ((0.02, 0.6), (0.6, 0.02)):
+        columns, run = build(splits=(0.1, 0.1))
+        for leg, drop in enumerate(legs):
+            columns[f"bl0_{leg}"] = columns["vdd"] - drop
+            columns[f"blb0_{leg}"] = columns["vdd"].copy()
+        assert access.judge(columns, run)["split_mv"] == pytest.approx(100.0, abs=3)
