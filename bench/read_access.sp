@@ -19,9 +19,12 @@ read_access: clock to valid data, bitline split and decode margin
 + v(xdut.dlb1) v(xdut.dl2) v(xdut.dlb2) v(xdut.dl3) v(xdut.dlb3) v(xdut.dl4) v(xdut.dlb4)
 + v(xdut.dl5) v(xdut.dlb5) v(xdut.dl6) v(xdut.dlb6) v(xdut.dl7) v(xdut.dlb7)
 
-* The print step caps ngspice's own step, so a coarse one keeps the idle low
-* phases cheap. The pace source in the stimulus forces fine steps through the
-* high phase of every access, where the edges are measured.
+* The print step caps ngspice's own step, so a coarse one keeps the idle
+* phases cheap. The pace source in the stimulus forces 0.002-period steps
+* where edges are measured: the first fifth of every access, for the decode
+* margin, and most of the high phase of the two counted reads. Against a
+* 10 ps reference at ss_cold, -40 C, 1.71 V, access, split and decode margin
+* moved by 0.1, 0.2 and 0.4%, and the run took 201 s against 482 s.
 .tran 1n {tstop}
 
 .control

@@ -6,7 +6,9 @@
 # on CMOS SRAM Cell Stability", Section III: each lobe of the read butterfly
 # moves linearly with the threshold of each of the six devices, and the
 # threshold fluctuations are independent, so the lobe sigma is the root sum of
-# squares of slope times device sigma.
+# squares of slope times device sigma. The two lobes move with the same
+# devices, mostly in opposite directions, so the read SNM (the smaller lobe)
+# is predicted from both lobes and their correlation (snm/minimum.py).
 
 import math
 import os
@@ -17,7 +19,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from snm import MeasurementError
-from snm import butterfly, kit
+from snm import butterfly, kit, minimum
 from snm.kit import logical_lines
 
 CELL = "bitcell_half"
@@ -277,11 +279,69 @@ def budget(folder, header, netlist, vdd):
         slopes["upper"][device.label] = (raised.upper - lowered.upper) / (2 * SHIFT)
         slopes["lower"][device.label] = (raised.lower - lowered.lower) / (2 * SHIFT)
 
-    labels = [device.label for device in devices]
-    lobe_sigma = {lobe: gaussian_sum([slopes[lobe][label] for label in labels],
-                                     [sigmas[label] for label in labels])
-                  for lobe in slopes}
-    return nominal, slopes, sigmas, lobe_sigma
+    return nominal, slopes, sigmas
+
+
+# -----------------------------------------------------------------------------
+# Prediction of the read SNM
+# -----------------------------------------------------------------------------
+
+@dataclass
+class Prediction:
+    upper: float
+    lower: float
+    upper_sigma: float
+    lower_sigma: float
+    correlation: float
+    mean: float
+    sigma: float
+    either_lobe_level: float
+
+    @property
+    def nominal(self):
+        return min(self.upper, self.lower)
+
+    @property
+    def lobe_sigma(self):
+        return max(self.upper_sigma, self.lower_sigma)
+
+    @property
+    def mean_shift(self):
+        return self.mean - self.nominal
+
+    def lobe_tail(self, lobe, count=4):
+        return getattr(self, lobe) - count * getattr(self, f"{lobe}_sigma")
+
+
+def lobe_correlation(upper_slopes, lower_slopes, sigmas):
+    """Sigmas of both lobes and their correlation through the shared devices."""
+    if not len(upper_slopes) == len(lower_slopes) == len(sigmas):
+        raise MeasurementError("lobe slopes and device sigmas do not pair up")
+    if any(sigma < 0 for sigma in sigmas):
+        raise MeasurementError("negative device sigma")
+    upper_sigma = gaussian_sum(upper_slopes, sigmas)
+    lower_sigma = gaussian_sum(lower_slopes, sigmas)
+    if upper_sigma == 0 or lower_sigma == 0:
+        raise MeasurementError("a lobe moves with no device")
+    covariance = sum(upper * lower * sigma ** 2
+                     for upper, lower, sigma in zip(upper_slopes, lower_slopes, sigmas))
+    return upper_sigma, lower_sigma, covariance / (upper_sigma * lower_sigma)
+
+
+def predict(nominal, slopes, sigmas):
+    labels = list(sigmas)
+    for lobe in ("upper", "lower"):
+        if set(slopes.get(lobe, ())) != set(labels):
+            raise MeasurementError(f"{lobe} lobe slopes and device sigmas name different devices")
+    upper_sigma, lower_sigma, correlation = lobe_correlation(
+        [slopes["upper"][label] for label in labels],
+        [slopes["lower"][label] for label in labels],
+        [sigmas[label] for label in labels])
+
+    pair = (nominal.upper, upper_sigma, nominal.lower, lower_sigma, correlation)
+    mean, sigma = minimum.smaller_of_two(*pair)
+    return Prediction(nominal.upper, nominal.lower, upper_sigma, lower_sigma, correlation,
+                      mean, sigma, minimum.either_lobe_level(*pair))
 
 
 # -----------------------------------------------------------------------------
@@ -301,20 +361,41 @@ def main():
         header = environment("SIGNOFF_HEADER")
         netlist = environment("SIGNOFF_NETLIST")
         vdd = float(environment("SIGNOFF_VDD"))
-        nominal, slopes, sigmas, lobe_sigma = budget(folder, header, netlist, vdd)
+        nominal, slopes, sigmas = budget(folder, header, netlist, vdd)
+        prediction = predict(nominal, slopes, sigmas)
     except (MeasurementError, OSError, ValueError) as error:
         print(f"snm_budget: {error}", file=sys.stderr)
         return 1
-
-    # The lobes of a symmetric cell are equal, so the larger sigma is reported.
-    worst = max(lobe_sigma, key=lobe_sigma.get)
-    for label, value in slopes[worst].items():
-        print(f"slope_{label} = {value:.4f}")
-    for label, value in sigmas.items():
-        print(f"vth_sigma_{label}_mv = {1e3 * value:.2f}")
-    print(f"nominal_snm_mv = {1e3 * nominal.snm:.3f}")
-    print(f"sigma_mv = {1e3 * lobe_sigma[worst]:.3f}")
+    report(slopes, sigmas, prediction)
     return 0
+
+
+def report(slopes, sigmas, prediction):
+    lines = []
+    for lobe in ("upper", "lower"):
+        lines += [(f"slope_{lobe}_{label}", f"{value:.4f}") for label, value in slopes[lobe].items()]
+    lines += [(f"vth_sigma_{label}_mv", f"{1e3 * value:.2f}") for label, value in sigmas.items()]
+
+    # lobes
+    for lobe in ("upper", "lower"):
+        lines += [(f"{lobe}_nominal_mv", f"{1e3 * getattr(prediction, lobe):.3f}"),
+                  (f"{lobe}_sigma_mv", f"{1e3 * getattr(prediction, lobe + '_sigma'):.3f}")]
+    lines += [("lobe_correlation", f"{prediction.correlation:.4f}"),
+              ("lobe_sigma_mv", f"{1e3 * prediction.lobe_sigma:.3f}")]
+
+    # smaller lobe
+    lines += [("nominal_snm_mv", f"{1e3 * prediction.nominal:.3f}"),
+              ("mean_snm_mv", f"{1e3 * prediction.mean:.3f}"),
+              ("mean_shift_mv", f"{1e3 * prediction.mean_shift:.3f}")]
+
+    # tails at 4 sigma
+    lines += [(f"{lobe}_minus_4sigma_mv", f"{1e3 * prediction.lobe_tail(lobe):.3f}")
+              for lobe in ("upper", "lower")]
+    lines += [("either_lobe_4sigma_mv", f"{1e3 * prediction.either_lobe_level:.3f}"),
+              ("sigma_mv", f"{1e3 * prediction.sigma:.3f}")]
+
+    for name, value in lines:
+        print(f"{name} = {value}")
 
 
 if __name__ == "__main__":

@@ -148,6 +148,8 @@ def main(argv=None):
         print(f"read_snm: {error}", file=sys.stderr)
         return 1
 
+    print(f"snm_upper_mv = {1e3 * lobes.upper:.3f}")
+    print(f"snm_lower_mv = {1e3 * lobes.lower:.3f}")
     print(f"snm_mv = {1e3 * lobes.snm:.3f}")
     return 0
 

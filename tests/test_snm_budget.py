@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# test_snm_budget.py  Sensitivity budget sum, netlist reading and shift checks
+# test_snm_budget.py  Sensitivity budget, lobe correlation and prediction
 # -----------------------------------------------------------------------------
 
 import math
@@ -8,6 +8,7 @@ import pytest
 
 from snm import MeasurementError
 from snm import budget
+from snm.butterfly import Lobes
 
 HALF = """\
 * comment
@@ -142,3 +143,99 @@ def test_spaced_and_upper_case_netlist():
     devices = budget.cell_devices(netlist)
     assert (devices[0].width, devices[0].length) == (0.42, 0.25)
     assert devices[2].role == "pullup"
+
+
+# -----------------------------------------------------------------------------
+# Lobe correlation and prediction
+# -----------------------------------------------------------------------------
+
+LABELS = ["left_access", "left_pulldown", "left_pullup",
+          "right_access", "right_pulldown", "right_pullup"]
+DEVICE_SIGMAS = dict(zip(LABELS, [0.0307, 0.0243, 0.0181] * 2))
+
+# rounded from the bench at tt; each lobe is the mirror of the other
+UPPER = dict(zip(LABELS, [0.0, 0.3987, -0.1418, 0.3165, -0.4731, 0.0]))
+LOWER = dict(zip(LABELS, [0.3165, -0.4731, 0.0, 0.0, 0.3987, -0.1418]))
+
+
+def test_lobe_correlation_weights_by_variance():
+    # covariance 0.03^2 - 0.01^2 over a variance of 0.03^2 + 0.01^2
+    upper_sigma, lower_sigma, rho = budget.lobe_correlation([1.0, 1.0], [1.0, -1.0], [0.03, 0.01])
+    assert upper_sigma == pytest.approx(math.sqrt(10e-4), rel=1e-12)
+    assert lower_sigma == pytest.approx(math.sqrt(10e-4), rel=1e-12)
+    assert rho == pytest.approx(0.8, rel=1e-12)
+
+
+def test_lobe_correlation_unequal_lobes_in_both_orders():
+    upper, lower, sigmas = [0.4, 0.2, 0.0], [0.0, -0.2, 0.6], [0.02, 0.02, 0.01]
+    forward = budget.lobe_correlation(upper, lower, sigmas)
+    backward = budget.lobe_correlation(lower, upper, sigmas)
+    assert forward[0] == pytest.approx(backward[1]) and forward[1] == pytest.approx(backward[0])
+    assert forward[0] == pytest.approx(math.sqrt(80e-6), rel=1e-12)
+    assert forward[1] == pytest.approx(math.sqrt(52e-6), rel=1e-12)
+    assert forward[2] == backward[2] == pytest.approx(-16e-6 / math.sqrt(80e-6 * 52e-6), rel=1e-12)
+
+
+def test_opposed_and_locked_lobes():
+    slopes, sigmas = [0.3, -0.4, 0.2], [0.03, 0.02, 0.01]
+    assert budget.lobe_correlation(slopes, [-s for s in slopes], sigmas)[2] == pytest.approx(-1.0)
+    assert budget.lobe_correlation(slopes, slopes, sigmas)[2] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("upper, lower, sigmas, words", [
+    ([0.3, 0.2], [0.1, 0.2], [0.02, -0.01], "negative"),
+    ([0.3, 0.2], [0.1], [0.02, 0.01], "pair up"),
+    ([0.0, 0.0], [0.1, 0.2], [0.02, 0.01], "no device"),
+])
+def test_garbled_lobe_correlation_fails(upper, lower, sigmas, words):
+    with pytest.raises(MeasurementError, match=words):
+        budget.lobe_correlation(upper, lower, sigmas)
+
+
+def test_symmetric_cell_prediction():
+    prediction = budget.predict(Lobes(0.3457, 0.3457), {"upper": UPPER, "lower": LOWER}, DEVICE_SIGMAS)
+    lobe = math.sqrt(sum((UPPER[label] * DEVICE_SIGMAS[label]) ** 2 for label in LABELS))
+    rho = prediction.correlation
+    assert prediction.upper_sigma == pytest.approx(lobe) and prediction.lower_sigma == pytest.approx(lobe)
+    assert rho == pytest.approx(-0.68, abs=0.01)
+    assert prediction.mean_shift == pytest.approx(-lobe * math.sqrt((1 - rho) / math.pi), rel=1e-9)
+    assert prediction.sigma == pytest.approx(lobe * math.sqrt(1 - (1 - rho) / math.pi), rel=1e-9)
+    assert prediction.lobe_tail("upper") == pytest.approx(0.3457 - 4 * lobe)
+    assert prediction.either_lobe_level < prediction.lobe_tail("lower")
+
+
+def test_prediction_of_unequal_lobes_in_both_orders():
+    slopes = {"upper": UPPER, "lower": {label: 1.5 * value for label, value in LOWER.items()}}
+    swapped = {"upper": slopes["lower"], "lower": slopes["upper"]}
+    forward = budget.predict(Lobes(0.36, 0.33), slopes, DEVICE_SIGMAS)
+    backward = budget.predict(Lobes(0.33, 0.36), swapped, DEVICE_SIGMAS)
+    assert forward.nominal == backward.nominal == 0.33
+    assert forward.lobe_sigma == pytest.approx(backward.lobe_sigma)
+    assert forward.lobe_sigma == pytest.approx(forward.lower_sigma) and forward.lower_sigma > forward.upper_sigma
+    assert forward.mean == pytest.approx(backward.mean) and forward.sigma == pytest.approx(backward.sigma)
+    assert forward.mean < forward.nominal
+
+
+@pytest.mark.parametrize("slopes", [
+    {"upper": UPPER},
+    {"upper": UPPER, "lower": {label: LOWER[label] for label in LABELS[:-1]}},
+    {"upper": UPPER, "lower": LOWER | {"spare_device": 0.1}},
+])
+def test_missing_slopes_fail(slopes):
+    with pytest.raises(MeasurementError, match="slopes"):
+        budget.predict(Lobes(0.3457, 0.3457), slopes, DEVICE_SIGMAS)
+
+
+def test_report_prints_the_smaller_lobe_as_sigma(capsys):
+    slopes = {"upper": UPPER, "lower": LOWER}
+    prediction = budget.predict(Lobes(0.3457, 0.3457), slopes, DEVICE_SIGMAS)
+    budget.report(slopes, DEVICE_SIGMAS, prediction)
+    pairs = [line.split(" = ") for line in capsys.readouterr().out.splitlines()]
+    figures = {name: float(value) for name, value in pairs}
+    assert len(figures) == len(pairs)
+    assert figures["sigma_mv"] == pytest.approx(1e3 * prediction.sigma, abs=1e-3)
+    assert figures["lobe_sigma_mv"] == pytest.approx(1e3 * prediction.lobe_sigma, abs=1e-3)
+    assert figures["sigma_mv"] < figures["lobe_sigma_mv"]
+    assert figures["mean_shift_mv"] == pytest.approx(figures["mean_snm_mv"] - figures["nominal_snm_mv"], abs=2e-3)
+    assert figures["mean_shift_mv"] < 0
+    assert figures["either_lobe_4sigma_mv"] < figures["upper_minus_4sigma_mv"]

@@ -117,15 +117,18 @@ def test_missing_column_fails(tmp_path):
 # Command line
 # -----------------------------------------------------------------------------
 
-def test_command_prints_the_smaller_lobe(tmp_path, capsys):
+def test_command_prints_both_lobes_and_the_smaller(tmp_path, capsys):
     path = tmp_path / "butterfly.dat"
     strong = inverter(SWEEP, 0.5 * VDD, 4.0)
     weak = inverter(SWEEP, 0.4 * VDD, 4.0)
     write_curves(path, SWEEP, strong, weak)
     assert butterfly.main([str(path)]) == 0
     printed = capsys.readouterr().out.strip().splitlines()
-    assert printed[-1].startswith("snm_mv = ")
-    assert float(printed[-1].split("=")[1]) == pytest.approx(295 * VDD, abs=1.0)
+    figures = {name.strip(): float(value) for name, value in (line.split("=") for line in printed)}
+    assert list(figures) == ["snm_upper_mv", "snm_lower_mv", "snm_mv"]
+    assert figures["snm_upper_mv"] == pytest.approx(395 * VDD, abs=1.0)
+    assert figures["snm_lower_mv"] == pytest.approx(295 * VDD, abs=1.0)
+    assert figures["snm_mv"] == pytest.approx(295 * VDD, abs=1.0)
 
 
 def test_command_fails_without_figure(tmp_path, capsys):
