@@ -14,6 +14,7 @@ function_full: all 32 words, checkerboard and inverse
 set wr_singlescale
 set wr_vecnames
 run
+rusage time space
 wrdata waves.txt v(vdd) v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 .endc
 .end
