@@ -22,7 +22,7 @@ JOBS           ?= $(shell awk -v run=$(MACRO_RUN_MB) -v keep=$(MEMORY_KEEP_MB) \
 
 .PHONY: all venv netlists stimulus test sim check signoff crossings mismatch clean
 
-all: venv control netlists stimulus
+all: venv control netlists stimulus layout
 
 # Python environment
 venv: $(VENV)/.done
@@ -85,3 +85,4 @@ clean:
 	rm -rf build
 
 include rtl/control.mk
+include layout/layout.mk

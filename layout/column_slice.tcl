@@ -1,0 +1,551 @@
+# -----------------------------------------------------------------------------
+# column_slice.tcl  Column slice layout, drawn in Magic batch mode
+# -----------------------------------------------------------------------------
+# Coordinates are in um. Every device comes from the kit's generator with its
+# guard ring off and only the li pads on its gates. Wires are painted here.
+
+# =============================================================================
+# Painting helpers
+# =============================================================================
+
+proc rect {layer x1 y1 x2 y2} {
+    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    paint $layer
+}
+
+proc patch {layer x y width {height ""}} {
+    if {$height eq ""} {set height $width}
+    rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
+                [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
+}
+
+# li to metal 1
+proc mcon {x y} {
+    patch li   $x $y 0.17
+    patch m1   $x $y 0.29 0.23
+    patch mcon $x $y 0.17
+}
+
+# metal 1 to metal 2, each landing long along its own wire (h or v)
+proc via1 {x y {m1 h} {m2 v}} {
+    foreach layer {m1 m2} along [list $m1 $m2] {
+        if {$along eq "h"} {patch $layer $x $y 0.32 0.26} else {patch $layer $x $y 0.26 0.32}
+    }
+    patch via1 $x $y 0.26
+}
+
+# metal 2 to metal 3
+proc via2 {x y} {
+    patch m2   $x $y 0.28 0.37
+    patch m3   $x $y 0.33
+    patch via2 $x $y 0.28
+}
+
+# metal 3 to metal 4
+proc via3 {x y} {
+    patch m3   $x $y 0.38 0.34
+    patch m4   $x $y 0.34
+    patch via3 $x $y 0.32
+}
+
+proc polycon {x y} {
+    patch poly $x $y 0.33 0.27
+    patch li   $x $y 0.33 0.17
+    patch pc   $x $y 0.17
+}
+
+# substrate (psd) or well (nsd) tap, carried up to metal 2
+proc tap {kind x y} {
+    patch $kind $x $y 0.41
+    patch li    $x $y 0.33
+    patch m1    $x $y 0.32
+    patch [expr {$kind eq "psd" ? "psc" : "nsc"}] $x $y 0.17
+    patch mcon  $x $y 0.17
+    via1 $x $y
+}
+
+# Generated devices, one definition for each size
+proc mosfet {kind w l x y {orient 0}} {
+    global generated
+    set key $kind/$w/$l
+    if {![info exists generated($key)]} {
+        box 0 0 0 0
+        magic::gencell sky130::sky130_fd_pr__${kind}_01v8 scratch \
+            w $w l $l nf 1 guard 0 viagate 0
+        set generated($key) [instance list celldef scratch]
+        select cell scratch
+        delete
+    }
+    getcell $generated($key) $orient child 0 0 parent [format %.3fum $x] [format %.3fum $y]
+    select clear
+}
+
+# =============================================================================
+# Bitcell
+# =============================================================================
+# Pull-downs and pull-ups sit in one row with the cross-coupling wires above
+# (q) and below (qb) it. The access devices are turned so that the wordline
+# poly runs straight through both gates. Odd rows are mirrored, so the cell
+# edge at y = 0 meets gate pads and the edge at the top meets bitline contacts.
+
+set cell_width  5.1
+set cell_height 2.92
+set rails       {vss 0.34 bl 0.8 vdd 2.55 blb 4.3 vss 4.76}
+
+proc bitcell {} {
+    global cell_width cell_height rails
+    load bitcell
+
+    # well and metal 2 rails
+    rect nwell 1.405 0 3.695 $cell_height
+    foreach {net x} $rails {
+        rect m2 [expr {$x - 0.16}] 0 [expr {$x + 0.16}] $cell_height
+    }
+
+    # inverters
+    mosfet nfet 0.84 0.15 0.6 0.97
+    mosfet pfet 0.42 0.25 2.0 0.97
+    mosfet pfet 0.42 0.25 3.1 0.97
+    mosfet nfet 0.84 0.15 4.5 0.97
+
+    # access devices, turned
+    mosfet nfet 0.42 0.25 0.8 2.37 90
+    mosfet nfet 0.42 0.25 4.3 2.37 90
+
+    # gate strips, qb below the row and q above it
+    rect poly 0.6 0.275 2.0 0.44
+    rect poly 3.1 1.5 4.5 1.665
+    mcon 2.0 0.44
+    mcon 3.1 1.5
+
+    # node q
+    rect m1 0.705 0.76 1.845 1.18
+    rect m1 0.705 0.97 0.935 2.1
+    rect m1 0.705 1.385 3.245 1.615
+
+    # node qb
+    rect m1 3.255 0.76 4.395 1.18
+    rect m1 4.165 0.325 4.395 2.1
+    rect m1 1.855 0.325 4.395 0.555
+
+    # supplies
+    rect m1 2.155 0.76 2.945 1.18
+    via1 2.55 0.97
+    via1 0.34 0.97
+    via1 4.76 0.97
+
+    # bitlines
+    via1 0.8 2.64
+    via1 4.3 2.64
+
+    # wordline poly and its metal 3 strap
+    rect poly 1.3 2.205 3.8 2.535
+    polycon 1.72 2.37
+    mcon 1.72 2.37
+    via1 1.72 2.37 h v
+    via2 1.72 2.37
+    rect m3 0 2.205 $cell_width 2.535
+}
+
+# =============================================================================
+# Array tap row
+# =============================================================================
+
+set tap_height 0.9
+
+proc taprow {} {
+    global tap_height rails
+    load taprow
+    rect nwell 1.405 0 3.695 $tap_height
+    foreach {net x} $rails {
+        rect m2 [expr {$x - 0.16}] 0 [expr {$x + 0.16}] $tap_height
+    }
+    tap psd 0.34 0.45
+    tap nsd 2.55 0.45
+    tap psd 4.76 0.45
+}
+
+# =============================================================================
+# Periphery
+# =============================================================================
+# Rows of devices under the array, from the top: precharge, mux, write
+# driver, then the sense amplifier. Each row element is a tap, a dummy or a
+# device {w l left gate right}. Every device takes its drain and source up and
+# its gate down, on metal 2 stubs, to metal 3 tracks in the channels between
+# the rows. A channel holds the gate tracks of the row above it over the drain
+# and source tracks of the row below, so no two stubs meet. Nets with more than
+# one track are joined by metal 4 risers that run over the rows.
+
+set rows {
+    pfet {
+        tap
+        {0.84 0.15 vdd     pre_n   bl}
+        {0.42 0.15 bl      pre_n   blb}
+        {0.84 0.15 blb     pre_n   vdd}
+        tap
+    }
+    pfet {
+        tap
+        {0.84 0.15 bl      sel_n   dl}
+        {0.84 0.15 dlb     sel_n   blb}
+        {0.84 0.15 vdd     din     din_b}
+        tap
+    }
+    nfet {
+        tap
+        {0.84 0.15 bl      sel     dl}
+        {0.84 0.15 dlb     sel     blb}
+        {0.42 0.15 vss     din     din_b}
+        tap
+    }
+    nfet {
+        tap
+        {2    0.15 dl      din_b   mid}
+        {2    0.15 mid     wd_en   vss}
+        {2    0.15 vss     wd_en   midb}
+        {2    0.15 midb    din     dlb}
+        tap
+    }
+    pfet {
+        tap
+        {1.0  0.15 dl      sae     sense}
+        {1.0  0.15 sense_b sae     dlb}
+        tap
+    }
+    pfet {
+        tap
+        {dummy 1.0 0.15}
+        {1.0  0.15 vdd     sense_b sense}
+        {1.0  0.15 sense_b sense   vdd}
+        {dummy 1.0 0.15}
+        tap
+    }
+    nfet {
+        tap
+        {dummy 4.0 0.3}
+        {4.0  0.3  sense   sense_b tail}
+        {4.0  0.3  tail    sense   sense_b}
+        {dummy 4.0 0.3}
+        tap
+    }
+    nfet {
+        tap
+        {3.0  0.15 tail    sae     vss}
+        tap
+    }
+    pfet {
+        tap
+        {0.84 0.15 vdd     sense   fall}
+        {0.84 0.15 fall_b  sense_b vdd}
+        {0.42 0.15 vdd     hold_b  hold}
+        {0.84 0.15 hold_b  hold    vdd}
+        {1.68 0.15 vdd     hold_b  dout}
+        tap
+    }
+    nfet {
+        tap
+        {0.42 0.15 fall    sense   vss}
+        {0.42 0.15 vss     sense_b fall_b}
+        {1.5  0.15 hold_b  fall_b  stack}
+        {1.5  0.15 stack   sae     vss}
+        {1.5  0.15 stack   fall    hold}
+        tap
+    }
+    nfet {
+        tap
+        {0.42 0.15 vss     hold_b  hold}
+        {0.42 0.15 hold_b  hold    vss}
+        {0.84 0.15 vss     hold_b  dout}
+        tap
+    }
+}
+
+set track_pitch 0.64
+set row_start   0.5
+
+# element x positions, diffusions 0.3 apart
+proc place_row {kind elements} {
+    global row_start
+    set rail [expr {$kind eq "pfet" ? "vdd" : "vss"}]
+    set placed {}
+    set x $row_start
+    set previous 0
+    foreach element $elements {
+        if {$element eq "tap"} {
+            set half 0.205
+            set entry [list tap $rail]
+        } elseif {[lindex $element 0] eq "dummy"} {
+            lassign $element - w l
+            set half [expr {$l / 2.0 + 0.29}]
+            set entry [list dummy $w $l $rail]
+        } else {
+            lassign $element w l left gate right
+            set half [expr {$l / 2.0 + 0.29}]
+            set entry [list device $w $l $left $gate $right]
+        }
+        if {$previous > 0} {set x [expr {$x + $previous + $half + 0.3}]}
+        lappend placed [concat [list $x] $entry]
+        set previous $half
+    }
+    return $placed
+}
+
+proc add_unique {listname items} {
+    upvar $listname names
+    foreach item $items {
+        if {[lsearch -exact $names $item] < 0} {lappend names $item}
+    }
+}
+
+proc gate_nets {placed} {
+    set nets {}
+    foreach entry $placed {
+        if {[lindex $entry 1] eq "device"} {add_unique nets [list [lindex $entry 5]]}
+    }
+    return $nets
+}
+
+proc end_nets {placed} {
+    set nets {}
+    foreach entry $placed {
+        switch [lindex $entry 1] {
+            device  {add_unique nets [list [lindex $entry 4] [lindex $entry 6]]}
+            default {add_unique nets [list [lindex $entry end]]}
+        }
+    }
+    return $nets
+}
+
+# gate pad centre below the device centre
+proc gate_drop {kind w} {
+    expr {$w / 2.0 + ($kind eq "pfet" ? 0.32 : 0.275)}
+}
+
+# track bookkeeping, keyed by channel, group and net
+proc new_track {key net y} {
+    global track_y track_x track_net
+    set track_y($key) $y
+    set track_x($key) {}
+    set track_net($key) $net
+}
+
+# metal 2 stub from y1 to a track, with the via at the track
+proc stub {x y1 key} {
+    global track_y track_x track_alias
+    if {[info exists track_alias($key)]} {set key $track_alias($key)}
+    set y2 $track_y($key)
+    rect m2 [expr {$x - 0.13}] [expr {min($y1, $y2) - 0.16}] \
+            [expr {$x + 0.13}] [expr {max($y1, $y2) + 0.16}]
+    via2 $x $y2
+    lappend track_x($key) $x
+}
+
+proc periphery {top} {
+    global rows rails row_start track_pitch track_y track_x track_net track_alias
+    set kinds {}
+    set placements {}
+    foreach {kind elements} $rows {
+        lappend kinds $kind
+        lappend placements [place_row $kind $elements]
+    }
+    set count [llength $kinds]
+
+    # tracks and row centre lines, from the top down
+    set upper {vss bl vdd blb}
+    set y [expr {$top - 0.6}]
+    set centres {}
+    for {set channel 0} {$channel <= $count} {incr channel} {
+        set lower {}
+        if {$channel < $count} {set lower [end_nets [lindex $placements $channel]]}
+
+        # one net of both groups may share the track between them
+        set shared {}
+        foreach net $upper {
+            if {[lsearch -exact $lower $net] >= 0} {set shared $net; break}
+        }
+        if {$shared ne ""} {
+            set upper [concat [lsearch -all -inline -exact -not $upper $shared] $shared]
+            set lower [concat $shared [lsearch -all -inline -exact -not $lower $shared]]
+            set track_alias($channel/end/$shared) $channel/gate/$shared
+        }
+        foreach net $upper {
+            new_track $channel/gate/$net $net $y
+            set y [expr {$y - $track_pitch}]
+        }
+        foreach net $lower {
+            if {$net eq $shared} continue
+            new_track $channel/end/$net $net $y
+            set y [expr {$y - $track_pitch}]
+        }
+        if {$channel == $count} break
+
+        # row below, its drain and source vias under the lowest track
+        set kind [lindex $kinds $channel]
+        set placed [lindex $placements $channel]
+        set high 0.16
+        set low 0.16
+        foreach entry $placed {
+            if {[lindex $entry 1] ne "tap"} {
+                set w [lindex $entry 2]
+                set high [expr {max($high, $w / 2.0)}]
+                set low  [expr {max($low, [gate_drop $kind $w] + 0.16)}]
+            }
+        }
+        set centre [expr {$y + $track_pitch - $high - 0.25}]
+        lappend centres $centre
+        set y [expr {$centre - $low - 0.25}]
+        set upper [gate_nets $placed]
+    }
+
+    # array rails down to their tracks
+    foreach {net x} $rails {
+        stub $x $top 0/gate/$net
+    }
+
+    # devices, dummies and taps
+    set row_end 0
+    set channel 0
+    foreach kind $kinds placed $placements centre $centres {
+        set below [expr {$channel + 1}]
+        foreach entry $placed {
+            set x [lindex $entry 0]
+            switch [lindex $entry 1] {
+                tap {
+                    tap [expr {$kind eq "pfet" ? "nsd" : "psd"}] $x $centre
+                    stub $x $centre $channel/end/[lindex $entry 2]
+                    set half 0.205
+                }
+                dummy {
+                    lassign $entry - - w l rail
+                    mosfet $kind $w $l $x $centre
+                    set pad [expr {$l / 2.0 + 0.145}]
+                    set top_y [expr {$centre + $w / 2.0}]
+                    set gate_y [expr {$centre - [gate_drop $kind $w]}]
+
+                    # drain, source and gate tied to the rail
+                    foreach side {-1 1} {
+                        set px [expr {$x + $side * $pad}]
+                        rect m1 [expr {$px - 0.115}] [expr {$gate_y - 0.115}] [expr {$px + 0.115}] $top_y
+                    }
+                    rect m1 [expr {$x - $pad - 0.115}] [expr {$gate_y - 0.115}] \
+                            [expr {$x + $pad + 0.115}] [expr {$gate_y + 0.115}]
+                    mcon $x $gate_y
+                    via1 [expr {$x - $pad}] [expr {$top_y - 0.16}] v v
+                    stub [expr {$x - $pad}] [expr {$top_y - 0.16}] $channel/end/$rail
+                    set half [expr {$l / 2.0 + 0.29}]
+                }
+                device {
+                    lassign $entry - - w l left gate right
+                    mosfet $kind $w $l $x $centre
+                    set pad [expr {$l / 2.0 + 0.145}]
+                    set via_y [expr {$centre + $w / 2.0 - 0.16}]
+                    foreach side {-1 1} net [list $left $right] {
+                        set px [expr {$x + $side * $pad}]
+                        via1 $px $via_y v v
+                        stub $px $via_y $channel/end/$net
+                    }
+                    set gate_y [expr {$centre - [gate_drop $kind $w]}]
+                    mcon $x $gate_y
+                    via1 $x $gate_y h v
+                    stub $x $gate_y $below/gate/$gate
+                    set half [expr {$l / 2.0 + 0.29}]
+                }
+            }
+            set row_end [expr {max($row_end, $x + $half)}]
+        }
+
+        # well under the pfet rows
+        if {$kind eq "pfet"} {
+            set reach 0
+            foreach entry $placed {
+                if {[lindex $entry 1] ne "tap"} {set reach [expr {max($reach, [lindex $entry 2] / 2.0 + 0.5)}]}
+            }
+            rect nwell [expr {[lindex $placed 0 0] - 0.45}] [expr {$centre - $reach}] \
+                       [expr {[lindex $placed end 0] + 0.45}] [expr {$centre + $reach}]
+        }
+        incr channel
+    }
+
+    # metal 4 risers for nets with more than one track, sharing a column
+    # where their spans are 0.8 um apart
+    set spans {}
+    foreach net [lsort -unique [lmap key [array names track_net] {set track_net($key)}]] {
+        set keys [lsearch -all -inline -glob [array names track_net] */$net]
+        if {[llength $keys] < 2} continue
+        set ys [lmap key $keys {set track_y($key)}]
+        lappend spans [list [tcl::mathfunc::max {*}$ys] [tcl::mathfunc::min {*}$ys] $keys]
+    }
+    set column_floor {}
+    foreach span [lsort -real -decreasing -index 0 $spans] {
+        lassign $span high low keys
+        set column 0
+        while {$column < [llength $column_floor] && [lindex $column_floor $column] < $high + 0.8} {
+            incr column
+        }
+        set x [expr {$row_start + 0.3 + $column * $track_pitch}]
+        if {$column < [llength $column_floor]} {
+            lset column_floor $column $low
+        } else {
+            lappend column_floor $low
+        }
+        rect m4 [expr {$x - 0.17}] [expr {$low - 0.17}] [expr {$x + 0.17}] [expr {$high + 0.17}]
+        foreach key $keys {
+            via3 $x $track_y($key)
+            lappend track_x($key) $x
+        }
+    }
+
+    # tracks, at least 0.72 um long for the metal 3 area rule
+    foreach key [array names track_net] {
+        set xs $track_x($key)
+        set y $track_y($key)
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
+        set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 0.2, $x1 + 0.72)}]
+        rect m3 $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
+    }
+}
+
+# =============================================================================
+# Slice
+# =============================================================================
+
+bitcell
+taprow
+load column_slice
+
+# array of 16 cells, tap rows every four cells
+set array_base 0.0
+set y $array_base
+for {set row 0} {$row < 16} {incr row} {
+    if {$row % 4 == 0} {
+        getcell taprow child 0 0 parent 0um [format %.3fum $y]
+        set y [expr {$y + $tap_height}]
+    }
+    if {$row % 2 == 0} {
+        getcell bitcell child 0 0 parent 0um [format %.3fum $y]
+        set strap [expr {$y + 2.37}]
+    } else {
+        getcell bitcell v child 0 0 parent 0um [format %.3fum [expr {$y + $cell_height}]]
+        set strap [expr {$y + $cell_height - 2.37}]
+    }
+    patch m3 0.3 $strap 0.4 0.33
+    label wl$row c m3
+    port make
+    set y [expr {$y + $cell_height}]
+}
+getcell taprow child 0 0 parent 0um [format %.3fum $y]
+
+# periphery and its ports
+periphery $array_base
+foreach net {pre_n sel sel_n dl dlb din wd_en sae dout vdd vss} {
+    set key [lindex [lsort [array names track_net -regexp "/$net\$"]] 0]
+    set x [expr {[tcl::mathfunc::min {*}$track_x($key)] + 0.05}]
+    box [format %.3fum $x] [format %.3fum $track_y($key)] [format %.3fum $x] [format %.3fum $track_y($key)]
+    label $net c m3
+    port make
+}
+
+select top cell
+file mkdir build/layout
+gds write build/layout/column_slice.gds
+quit -noprompt
