@@ -117,14 +117,16 @@ def column():
         f"Xcore {wordlines} pre_n sel sel_n bl blb dl dlb vdd vss column_core",
         "",
         "* wire loads",
-        "CWBL  bl  vss 10f  $ 45 um of metal2 over 16 cells, with coupling to neighbours",
-        "CWBLB blb vss 10f  $ 45 um of metal2 over 16 cells, with coupling to neighbours",
+        "* Bitlines and wordlines as extracted from the drawn slice (bl 20.6 fF,",
+        "* blb 20.2 fF, each wordline 1.8 fF), which the neighbour repeats.",
+        "CWBL  bl  vss 20.6f  $ metal2 over 16 cells and 5 tap rows",
+        "CWBLB blb vss 20.2f  $ metal2 over 16 cells and 5 tap rows",
         "CWPRE pre_n vss 1f  $ 5 um crossing of one column",
         "CWSEL sel   vss 1f  $ 5 um crossing of one column",
         "CWSELN sel_n vss 1f  $ 5 um crossing of one column",
     ]
     for row in range(ROWS):
-        lines.append(f"CWWL{row} wl{row} vss 0.8f  $ 5 um of wordline across one column")
+        lines.append(f"CWWL{row} wl{row} vss 1.8f  $ poly and metal3 strap across one column")
     lines += [".ends column", ""]
     return lines
 
