@@ -7,6 +7,7 @@ VENV        := build/venv
 PY          := $(VENV)/bin/python
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN        := signoff/bilevel_store.toml
+SLICE       := signoff/column_slice.toml
 
 # Job count
 # A whole-macro run holds about 2.4 GB in ngspice (rusage, extracted slice),
@@ -57,9 +58,14 @@ signoff: all
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # Crossings, outside CI
-# Each entry is name:corner:settings. No kit resistor or capacitor model is
-# simulated, so the res and cap settings of a corner change nothing here.
-CROSSING_BENCHES := write_trip read_snm sense_offset read_access function_short
+# Each entry is name:corner:settings, and Monte Carlo rows take 20 samples.
+# The cell and sense amplifier benches have no mode, so they take the
+# settings without it. No kit resistor or capacitor model is simulated, so
+# the res and cap settings of a corner change nothing here.
+CROSSING_CELL    ?= write_trip read_snm sense_offset
+CROSSING_SLICE   ?= slice_read
+CROSSING_MACRO   ?= read_access function_short
+CROSSING_OUT     ?= build/crossings
 CROSSINGS        := ss_85C:ss_cold:temp=85 \
                     ff_m40C:ff_hot:temp=-40:vdd=1.89:mode=0 \
                     sf_m40C:sf_hot:temp=-40 \
@@ -67,14 +73,23 @@ CROSSINGS        := ss_85C:ss_cold:temp=85 \
                     ff_85C_low_1v55:ff_hot:temp=85:vdd=1.55:mode=1
 
 crossings: all
-	@mkdir -p build/crossings; for crossing in $(CROSSINGS); do \
+	@status=0; for crossing in $(CROSSINGS); do \
 	  set -- $$(echo $$crossing | tr ':' ' '); name=$$1; corner=$$2; shift 2; \
-	  settings=""; for setting in "$$@"; do settings="$$settings --at $$setting"; done; \
-	  echo "== crossing $$name"; \
-	  signoff sim $(MAIN) $(CROSSING_BENCHES) --corner $$corner $$settings --samples 0 \
-	    -j $(JOBS) --out build/crossings/$$name > build/crossings/$$name.log 2>&1; \
-	  tail -n 40 build/crossings/$$name.log; \
-	done
+	  all=""; cell=""; for setting in "$$@"; do all="$$all --at $$setting"; \
+	    case $$setting in mode=*) ;; *) cell="$$cell --at $$setting";; esac; done; \
+	  for part in cell slice macro; do \
+	    config=$(MAIN); benches="$(CROSSING_MACRO)"; settings="$$all"; \
+	    if [ $$part = cell ]; then benches="$(CROSSING_CELL)"; settings="$$cell"; fi; \
+	    if [ $$part = slice ]; then config=$(SLICE); benches="$(CROSSING_SLICE)"; \
+	      settings="$$cell"; fi; \
+	    [ -n "$$benches" ] || continue; \
+	    echo "== crossing $$name, $$part benches"; mkdir -p $(CROSSING_OUT)/$$name; \
+	    signoff sim $$config $$benches --corner $$corner $$settings --samples 20 -j $(JOBS) \
+	      --out $(CROSSING_OUT)/$$name/$$part > $(CROSSING_OUT)/$$name/$$part.log 2>&1 \
+	      || status=1; \
+	    grep -E '^(row|SIGNOFF)' $(CROSSING_OUT)/$$name/$$part.log; \
+	  done; \
+	done; exit $$status
 
 # Whole-macro mismatch, outside CI
 mismatch: all

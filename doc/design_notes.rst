@@ -46,3 +46,85 @@ to its end (read_access, signoff sim at ss_cold). The aim is 25% at ss and fs,
 have arrived. The same run then gave 0.495 ns, or 30.4%, and access grew from
 4.72 to 4.84 ns. At fs_cold, -40 C, 1.45 V the first replica already gave
 29.9%.
+
+5 Macro runs over the time aim of CI
+------------------------------------
+
+The first full sign-off took 53 minutes against an aim of 30, set by one
+function_full run in low-voltage mode of 35 minutes. ngspice also caps its
+internal step at the print step of ``.tran``, so a deck printed every 100 ps
+took ten steps in every idle nanosecond. The benches that judge only bits
+(function_short, function_full) now print every 1 ns. function_full in
+low-voltage mode at tt, 1.45 V, then took 15.0 minutes with 2.23 GB peak
+memory and read all 512 bits (``signoff sim ... function_full --corner tt
+--at vdd=1.45 --at mode=1``).
+
+read_access measures edges, so a coarse step alone moved access by 12%
+(2.342 against 2.089 ns at ss_cold, -40 C, 1.71 V, fast mode). Its stimulus
+now holds a pace source, a PWL that drives only a resistor and whose
+breakpoints force steps of 0.002 periods in the windows that are measured:
+the first fifth of every access, for the decode margin, and 45% of the
+period in the two counted reads. Against a reference printed every 10 ps on
+the same corner, access moved from 2.0894 to 2.0913 ns, the split from
+1352.2 to 1350.0 mV and the decode margin from 0.3173 to 0.3161 ns, and the
+run took 201 s against 482 s. A first pace over the whole high phase of every
+cycle took 463 s, no faster than the reference. These runs were made on the
+schematic slice, before the drawn slice replaced it.
+
+6 Design-rule and LVS slips while drawing the slice
+---------------------------------------------------
+
+Five slips were met while layout/column_slice.tcl was brought to zero DRC
+errors and an LVS match, each found by ``signoff extract`` or ``signoff run
+signoff/column_slice.toml --only drc,lvs``:
+
+- A 0.17 um poly strip left notches of 0.105 um between an access gate's pad
+  and the wordline strap contact (poly.2). The strip is now as tall as the
+  pads, 0.33 um.
+- Gate stubs from the row above and source or drain stubs from the row below
+  ended on neighbouring metal 2 tracks 0.08 um apart (met2.2). Gate and
+  source or drain tracks now sit in separate groups in each channel, at a
+  metal 3 pitch of 0.64 um.
+- Tracks with a single connection were under the minimum area of metal 3
+  (met3.6). Every track is now at least 0.72 um long.
+- A repeated row entry drew XNSE at 3 um against the schematic's 1.5 um, which
+  LVS reported as a size mismatch. The repeat was removed.
+- A Tcl ``lassign`` reused the name of the row extent and overwrote it, which
+  misplaced the rows that followed. The extent is now named ``row_end``.
+
+Magic exits with status 0 even when its script stops on an error, so the
+``layout`` target removes the old GDS first and fails when none is written.
+
+7 Output latch of the sense amplifier slowed by its drawn wiring
+----------------------------------------------------------------
+
+Extracted, the slice's read from wordline to dout at ss_cold, -40 C, 1.45 V
+takes 2.68 ns against 1.73 ns on the schematic (slice_read, ``signoff sim
+signoff/column_slice.toml slice_read``). The extra time lies after sae. The
+nodes hold and hold_b carry 9.7 and 11.2 fF of wire and the sense nodes
+about 15 fF each. When hold_b falls, hold is pulled to -0.28 V through their
+coupling and then recovers through its 0.42 um pull-up. In the macro this
+moves read access at ss_cold, -40 C from 2.09 to 2.91 ns in fast mode and
+from 4.72 to 6.01 ns in low-voltage mode (read_access, extracted slice),
+inside the limits of 4 and 9 ns. A compact output latch with the two hold
+wires kept apart would recover most of it.
+
+8 Fine steps of slice_read that were not taken
+----------------------------------------------
+
+The first pace pulses of slice_read had zero width, which ngspice replaces by
+its default (the whole run), so no breakpoints were made and the run stayed
+coarse at 811 points. The pulses now rise, stay and fall in 10 ps each on a
+40 ps period. The window was then too short for the extracted slice, whose
+dout lands up to 2.7 ns after the wordline, and now runs 4.6 ns. Against a
+10 ps cap over the whole run (extracted, ss_cold), the figures moved by 1 ps
+and 0.8 mV.
+
+9 Smaller-lobe variance lost to cancellation
+--------------------------------------------
+
+The first Clark expressions in snm/minimum.py took their moments about zero,
+so the variance of the smaller lobe lost its digits when the means (about
+340 mV) were large against the sigmas (about 19 mV). The moments are now
+taken about the lower mean. A missing lobe's slopes raised a KeyError and a
+NaN mean passed the tail search. Both now raise a MeasurementError.

@@ -109,3 +109,30 @@ The findings are listed below.
      - The output latch is set and reset only through stacks gated by sae.
      - function_short and function_full compare dout at the end of every
        write and idle cycle with the last read (hold_bits_correct).
+   * - R10
+     - select_driver gives sel = col, so odd words sit in the slice's own
+       column, and the split at sae was read on the half-selected neighbour.
+     - Serious
+     - The split is taken on the data lines dl and dlb, the sense
+       amplifier's inputs, at sae. The comment in bilevel_store.spice is
+       corrected.
+     - tests/test_measure_access.py: splits of 50 and 120 mV in both orders,
+       the split taken at sae and not later, and bitlines of either leg with
+       splits far from the data lines' that must not move the figure.
+   * - R11
+     - The drawn slice's schematic held 21 ideal wire capacitors, which LVS
+       refuses.
+     - Serious
+     - column_core.spice holds devices only and is what the slice contains.
+       column.spice wraps it with wire loads for the eight schematic
+       neighbours, now taken from the drawn slice's extraction.
+     - The lvs check of signoff/column_slice.toml (match, 129 devices).
+   * - R12
+     - The counted reads of words 30 and 1 used one mux leg each, so half of
+       an extracted access figure came from a schematic column.
+     - Minor
+     - The counted reads are of words 1 and 31, both in the drawn leg, with
+       every row bit changing. A write of word 30 between them switches the
+       select both ways.
+     - read_access (measure/sequence.py), and function_short for the select
+       switching.
