@@ -128,3 +128,19 @@ so the variance of the smaller lobe lost its digits when the means (about
 340 mV) were large against the sigmas (about 19 mV). The moments are now
 taken about the lower mean. A missing lobe's slopes raised a KeyError and a
 NaN mean passed the tail search. Both now raise a MeasurementError.
+
+10 Reads upset by the write driver's middle node
+-------------------------------------------------
+
+With the slice extracted, function_short in fast mode at tt read 60 of 64
+bits (``signoff sim signoff/bilevel_store.toml function_short --corner tt``).
+The read of word 0 after an idle cycle with din = 0x5A came back 0xA5 for
+0xFF, wrong in exactly the bits whose din fell at that read's rising edge.
+Each pull-down stack of the write driver had its data device on the data
+line and its enable device below. The last write left the stack's middle
+node at 0 V, isolated, and a din change at the start of a read turned the
+data device on and shared that charge with dl. The drawn middle node is
+larger than the schematic's, so only the extracted slice failed. The stacks
+now have the enable device on the data line, so din changes only move a node
+that never meets dl outside a write. The same run then read 64 of 64 bits,
+and the slice stayed DRC clean and matched in LVS.

@@ -136,3 +136,16 @@ The findings are listed below.
        select both ways.
      - read_access (measure/sequence.py), and function_short for the select
        switching.
+   * - R15
+     - The budget gave a lobe's sigma (17.5 to 18.8 mV) and read_snm's Monte
+       Carlo the SNM's (12.4 to 13.3 mV). The SNM is the smaller of two lobes
+       that correlate at -0.57 to -0.73.
+     - Serious
+     - snm/minimum.py gives the mean and sigma of the smaller of two
+       correlated Gaussians (Clark, "The greatest of a finite set of random
+       variables", 1961). snm_budget prints lobe_sigma_mv, sigma_mv and
+       mean_shift_mv, and read_snm prints each lobe.
+     - tests/test_snm_minimum.py (equal lobes at correlation -1 give sqrt(1 -
+       2/pi) of the lobe's sigma, unequal lobes in both orders, garbled
+       input). scripts/snm_table.py sets the budget beside the Monte Carlo at
+       each corner: SNM sigma within 3%, mean within 0.4 mV (README).

@@ -200,10 +200,10 @@ set rows {
     }
     nfet {
         tap
-        {2    0.15 dl      din_b   mid}
-        {2    0.15 mid     wd_en   vss}
-        {2    0.15 vss     wd_en   midb}
-        {2    0.15 midb    din     dlb}
+        {2    0.15 dl      wd_en   mid}
+        {2    0.15 mid     din_b   vss}
+        {2    0.15 vss     din     midb}
+        {2    0.15 midb    wd_en   dlb}
         tap
     }
     pfet {

@@ -3,18 +3,21 @@
 # supply_split.py  Macro supply current split by block
 # -----------------------------------------------------------------------------
 """Copies a supply_current run folder written by `signoff sim` and gives each
-block its own zero-volt ammeter from vdd, so the average current of the array,
+block its own copy of the vdd source, so the average current of the array,
 the row path, the timing chain and the column periphery can be read apart.
 
-    supply_split.py RUN_FOLDER OUT_FOLDER
+    supply_split.py [--no-periphery] RUN_FOLDER OUT_FOLDER
+    cd OUT_FOLDER && ngspice -b run.sp
 
-Run ngspice on OUT_FOLDER/run.sp with the run's own SPICE_USERINIT_DIR.
+The write driver and sense amplifier are split out of each slice only on the
+schematic slice. An extracted slice has them flattened, so pass
+--no-periphery and read them as part of the array.
 """
 
+import argparse
 import pathlib
 import re
 import shutil
-import sys
 
 # block of each instance of bilevel_store, by instance name
 BLOCKS = [
@@ -23,6 +26,8 @@ BLOCKS = [
     ("array", re.compile(r"^X(slice|column)\d+\b")),
 ]
 SLICES = 8
+SUPPLY = re.compile(r"^Vdd\s+vdd\s+0\s+(.+)$", re.MULTILINE)
+WINDOW = "from={4*per} to={12*per}"
 
 
 def replace_supply(line, net):
@@ -30,15 +35,29 @@ def replace_supply(line, net):
     return re.sub(r"(?<=\s)vdd(?=\s)", net, line)
 
 
-def split_macro(text):
+def supply_wave(text):
+    match = SUPPLY.search(text)
+    if not match:
+        raise ValueError("no Vdd source in the deck")
+    return match.group(1)
+
+
+def split_macro(text, wave):
+    """Each block of bilevel_store on its own source, a copy of Vdd.
+
+    Zero-volt ammeters in series with vdd made the macro run more than three
+    times slower than the plain deck, so each block gets a source to ground
+    instead, as Vdd itself is.
+    """
     out = []
     inside = False
+    found = set()
     for line in text.splitlines():
         if line.startswith(".subckt bilevel_store "):
             inside = True
             out.append(line)
             for block, _ in BLOCKS:
-                out.append(f"Vsplit_{block} vdd vdd_{block} 0")
+                out.append(f"Vsupply_{block} vdd_{block} 0 {wave}")
             continue
         if inside and line.startswith(".ends"):
             inside = False
@@ -46,15 +65,17 @@ def split_macro(text):
             for block, pattern in BLOCKS:
                 if pattern.match(line):
                     line = replace_supply(line, f"vdd_{block}")
+                    found.add(block)
                     break
         out.append(line)
-    if inside or not any(line.startswith("Vsplit_") for line in out):
-        raise ValueError("no bilevel_store subcircuit in the deck")
+    missing = [block for block, _ in BLOCKS if block not in found]
+    if inside or missing:
+        raise ValueError(f"no bilevel_store subcircuit with blocks {missing} in the deck")
     return "\n".join(out) + "\n"
 
 
-def split_slice(text):
-    """The write driver and sense amplifier of each slice on their own ammeter."""
+def split_slice(text, wave):
+    """The write driver and sense amplifier of each slice on their own source."""
     out = []
     inside = False
     found = 0
@@ -62,7 +83,7 @@ def split_slice(text):
         if line.startswith(".subckt column_slice "):
             inside = True
             out.append(line)
-            out.append("Vsplit_periphery vdd vdd_periphery 0")
+            out.append(f"Vsupply_periphery vdd_periphery 0 {wave}")
             continue
         if inside and line.startswith(".ends"):
             inside = False
@@ -71,41 +92,69 @@ def split_slice(text):
             found += 1
         out.append(line)
     if found != 2:
-        raise ValueError(f"expected the write driver and sense amplifier, found {found}")
+        raise ValueError(f"expected the write driver and sense amplifier in column_slice, "
+                         f"found {found}; an extracted slice needs --no-periphery")
     return "\n".join(out) + "\n"
 
 
-def measures(text):
-    window = "from={4*per} to={12*per}"
+def measures(text, periphery):
     lines = []
-    for block, _ in BLOCKS:
-        lines.append(f".meas tran {block}_avg avg i(v.xdut.vsplit_{block}) {window}")
-    for index in range(SLICES):
-        lines.append(f".meas tran periphery{index}_avg avg "
-                     f"i(v.xdut.xslice{index}.vsplit_periphery) {window}")
-    periphery = "+".join(f"periphery{index}_avg" for index in range(SLICES))
-    lines.append(f".meas tran periphery_ma param='({periphery})*1000'")
-    for block, _ in BLOCKS:
-        lines.append(f".meas tran {block}_ma param='{block}_avg*1000'")
-    marker = ".meas tran current_ma"
-    if marker not in text:
+    blocks = [block for block, _ in BLOCKS]
+    for block in blocks:
+        lines.append(f".meas tran {block}_avg avg i(v.xdut.vsupply_{block}) {WINDOW}")
+        lines.append(f".meas tran {block}_ma param='-{block}_avg*1000'")
+    if periphery:
+        for index in range(SLICES):
+            lines.append(f".meas tran periphery{index}_avg avg "
+                         f"i(v.xdut.xslice{index}.vsupply_periphery) {WINDOW}")
+        total = "+".join(f"periphery{index}_avg" for index in range(SLICES))
+        lines.append(f".meas tran periphery_ma param='-({total})*1000'")
+        blocks.append("periphery")
+
+    # anything left on vdd is still counted by the bench's own source
+    marker = re.compile(r"^\.meas tran current_ma .*$", re.MULTILINE)
+    if not marker.search(text):
         raise ValueError("not a supply_current deck")
-    return text.replace(marker, "\n".join(lines) + "\n" + marker)
+    lines.append(".meas tran rest_ma param='-supply_avg*1000'")
+    total = "+".join(f"{block}_ma" for block in blocks)
+    lines.append(f".meas tran current_ma param='{total}+rest_ma'")
+    return marker.sub(lambda _: "\n".join(lines), text)
 
 
-def main(source, target):
-    source, target = pathlib.Path(source), pathlib.Path(target)
-    target.mkdir(parents=True, exist_ok=True)
+def run_root(folder):
+    """The folder that `signoff sim` wrote, holding spice/.spiceinit."""
+    for parent in [folder, *folder.parents]:
+        if (parent / ".signoff").exists():
+            return parent
+    raise ValueError(f"{folder} is not inside a signoff run folder")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("source", type=pathlib.Path)
+    parser.add_argument("target", type=pathlib.Path)
+    parser.add_argument("--no-periphery", action="store_true")
+    args = parser.parse_args(argv)
+
+    source, target = args.source.resolve(), args.target
     run = (source / "run.sp").read_text()
     cells = (source / "cells.spice").read_text()
-    (target / "run.sp").write_text(measures(split_macro(run)))
-    (target / "cells.spice").write_text(split_slice(cells))
+    init = run_root(source) / "spice" / ".spiceinit"
+    wave = supply_wave(run)
+    deck = measures(split_macro(run, wave), not args.no_periphery)
+    if not args.no_periphery:
+        cells = split_slice(cells, wave)
+
+    # ngspice reads .spiceinit from the folder it runs in, which sets
+    # num_threads=1 and the kit's compatibility mode
+    target.mkdir(parents=True, exist_ok=True)
+    (target / "run.sp").write_text(deck)
+    (target / "cells.spice").write_text(cells)
+    shutil.copy(init, target / ".spiceinit")
     for extra in source.iterdir():
-        if extra.name not in ("run.sp", "cells.spice", "run.log", "run.log.cmd") and extra.is_file():
+        if extra.is_file() and extra.name not in ("run.sp", "cells.spice", "run.log", "run.log.cmd"):
             shutil.copy(extra, target / extra.name)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit(__doc__)
-    main(sys.argv[1], sys.argv[2])
+    main()

@@ -105,9 +105,12 @@ is listed on signoff/pending.
 The project needs the machine's `signoff` command, which is its sign-off.
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on signoff/pending, which CI prints. The other
-tools are ngspice 45, Yosys with read_slang, and Python 3 with a virtual
-environment that the Makefile builds (numpy, pytest, matplotlib). The kit is
-sky130A under $PDK_ROOT.
+tools are ngspice 45, Yosys with read_slang, Magic (the slice layout is drawn
+by a batch script with Magic's own sky130 device generators), Netgen and
+KLayout (through signoff's DRC and LVS), KLayout's Python module in
+$PYTHON_EXE for the layout picture, and Python 3 with a virtual environment
+that the Makefile builds (numpy, pytest, matplotlib). The kit is sky130A
+under $PDK_ROOT.
 
 Two commands do all of the set-up on a fresh machine:
 
@@ -115,6 +118,14 @@ Two commands do all of the set-up on a fresh machine:
 |---|---|
 | `make sim` | Builds the controller netlist and the Python environment, then runs the whole macro at typical, writing and reading all 32 words in both modes |
 | `make check` | Builds everything, runs the tests (`build/venv/bin/python -m pytest -q tests`) and `signoff run` on every configuration in signoff/, then prints signoff/pending |
+| `make layout` | Draws the column slice into build/layout/column_slice.gds |
+| `make plots-layout` | Writes doc/column_slice_layout.png from the drawn slice |
+| `make crossings` | Runs each block's shortest bench once at the crossings of process, temperature and supply, outside CI (results in doc/design_notes.rst) |
+| `make mismatch` | Runs function_short in low-voltage mode at 1.45 V and ss_cold on 10 fixed-seed mismatch samples, outside CI |
+
+`make` chooses the job count from the cores and the memory available, since
+each whole-macro ngspice run holds about 2.2 GB (`MACRO_RUN_MB`, 2400 by
+default, with 2 GB kept free).
 
 CI runs `.ci/run`, which installs the Debian packages that the build uses and
 calls `make check`.
@@ -126,8 +137,9 @@ calls `make check`.
 | circuit/ | One subcircuit a file. row_decoder, column and bilevel_store are typed out by scripts/write_netlists.py |
 | bench/ | ngspice decks. bench/stimulus/ is typed out by scripts/write_stimulus.py from measure/sequence.py |
 | rtl/ | The controller and its synthesis rules |
+| layout/ | The Magic script that draws the column slice, and its make rules |
 | snm/ | Read butterfly, largest nested square and the sensitivity budget |
 | measure/ | Bench sequences and the waveform measurements of the macro benches |
-| signoff/ | The configuration, the locked limits and the pending list |
+| signoff/ | The configurations of the macro and of the drawn slice, the locked limits and the pending list |
 | tests/ | pytest tests. tests/cases/ holds the project's own inputs |
 | doc/ | Design review and design notes |
