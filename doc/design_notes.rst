@@ -144,3 +144,69 @@ larger than the schematic's, so only the extracted slice failed. The stacks
 now have the enable device on the data line, so din changes only move a node
 that never meets dl outside a write. The same run then read 64 of 64 bits,
 and the slice stayed DRC clean and matched in LVS.
+
+11 Supply current over its limit with the slice drawn
+-----------------------------------------------------
+
+On the schematic with estimated wire loads the macro drew 0.257 mA at tt,
+1.8 V, 100 MHz, against the limit of 0.3 mA. With the slice drawn and
+extracted, and the neighbour columns given the extracted bitline and
+wordline loads, it drew 0.320 mA (supply_current, ``signoff sim ... --corner
+tt``). A copy of the deck with one copy of Vdd for each block
+(scripts/supply_split.py, with the timing chain's groups split by hand) gave
+the shares below, in mA. The run was made before the write driver fix of
+note 10.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Current (mA)
+   * - Drawn slices (8)
+     - 0.125
+   * - Neighbour columns (8)
+     - 0.064
+   * - Decoder and wordline drivers
+     - 0.021
+   * - Select driver
+     - 0.007
+   * - Timing chain: replica select path
+     - 0.027
+   * - Timing chain: pre_n, sae, wl_en and wd_en drivers
+     - 0.045
+   * - Timing chain: sense delay chain
+     - 0.008
+   * - Timing chain: replica row path, flop and its reset
+     - 0.017
+   * - Timing chain: other
+     - 0.007
+
+Three attempts were made on the timing chain, each measured with
+supply_current at tt on the extracted slice:
+
+1. The read wordline ends at sae (a latch set by sae and cleared when access
+   falls holds wl_en low), the fast sense delay is cut from four stages to
+   two, the first low-voltage delay stage is gated by mode, and the replica's
+   select copy is halved in driver and load. 0.293 mA, but reads failed at
+   tt and in fast mode at ss_cold and fs_cold. The extracted sae line rises
+   slowly, so the sense amplifier began to decide before the split reached
+   its sense nodes.
+2. The same with four fast stages again. 0.298 mA, and fast-mode reads at
+   ss_cold still failed, since the latch ended sae through the delay chain
+   before it reached the rail.
+3. sae also held by the latch until access falls. Reads were right at
+   ss_cold, -40 C, 1.71 V (access 2.914 ns, split 518 mV, decode margin
+   0.318 ns), but the macro drew 0.320 mA, the same as the unchanged design:
+   the half replica (-12.7 uA) and the gated stages (-3.4 uA) were taken up by
+   the slices (+13.7 uA) and the new gates (+4.1 uA).
+
+No attempt kept every read right below 0.3 mA, so the timing chain is left as
+it was. Its figures above were taken before the write driver fix of note 10,
+while some reads of the supply bench did not flip dout. With that fix the
+unchanged design draws 0.336 mA (``signoff sim signoff/bilevel_store.toml
+supply_current --corner tt``, build/r9/fixed), so the third attempt, at
+0.320 mA with its reads right, is the best figure measured. The slices and the neighbour columns take 0.19 mA, most of it in the
+full bitline swing of the half-selected columns of every write, whose
+wordline stays open for the whole high phase. The next steps would be a
+self-timed end to the write wordline and a replica that switches once a
+cycle. The row is listed on signoff/pending with its best figure.
