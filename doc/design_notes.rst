@@ -210,3 +210,80 @@ full bitline swing of the half-selected columns of every write, whose
 wordline stays open for the whole high phase. The next steps would be a
 self-timed end to the write wordline and a replica that switches once a
 cycle. The row is listed on signoff/pending with its best figure.
+
+12 Reads of the drawn column lost in fast mode at -40 C
+-------------------------------------------------------
+
+The sign-off run of ``.ci/run`` on a clean clone (2026-12-25, report.json)
+was the first to run every corner with the slice extracted and the write
+driver of note 10. In fast mode at fs_cold, -40 C, 1.71 V function_short
+read 44 of 64 bits, and at ss_cold 52. The reads that failed were reads of 1
+from the drawn column (words 1 and 31) that followed a read from the
+neighbouring column, and dout stayed at 0. read_access, which reads words 1,
+31 and 1 in the drawn column only, passed at the same corners. In
+low-voltage mode read_access at sf_hot, -40 C, 1.45 V found no rising dout in
+a counted read and gave no figure. The cause is not yet found. The rows
+involved are listed on signoff/pending. The slowed output latch of note 7 and
+the data lines left by the read of the other column are the first suspects.
+
+13 Crossings of the cell, sense amplifier and slice benches
+-----------------------------------------------------------
+
+``make crossings`` runs each block's shortest bench once at the crossings
+that the corner table leaves out, with 20 Monte Carlo samples on the rows
+that take them. No kit resistor or capacitor model is simulated (the wire
+loads are ideal capacitors and extracted capacitance), so the res and cap
+settings of a corner change nothing. The cell, sense amplifier and slice
+benches were run (``make crossings CROSSING_MACRO=``, build/crossings), and
+every row was met. The figures are given below, in mV for the cell and
+sense amplifier and in bits for the slice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Read SNM mean
+     - Read SNM sigma
+     - Write trip mean
+     - Write trip sigma
+     - Sense offset sigma
+     - slice_read bits
+   * - ss, 85 C, 1.45 V
+     - 339.95
+     - 19.31
+     - 481.58
+     - 31.81
+     - 5.60
+     - 4 of 4
+   * - ff, -40 C, 1.89 V
+     - 417.28
+     - 18.36
+     - 802.82
+     - 32.73
+     - 5.32
+     - 4 of 4
+   * - sf, -40 C, 1.45 V
+     - 280.09
+     - 17.68
+     - 636.12
+     - 33.20
+     - 5.75
+     - 4 of 4
+   * - fs, 85 C, 1.45 V
+     - 356.43
+     - 19.76
+     - 421.07
+     - 30.76
+     - 5.45
+     - 4 of 4
+   * - ff, 85 C, 1.55 V
+     - 331.23
+     - 18.65
+     - 596.99
+     - 30.68
+     - 5.26
+     - 4 of 4
+
+The sense offset sigma is the larger of the bench's two supply points. The
+macro benches, read_access and function_short, have not yet been run at the
+crossings.

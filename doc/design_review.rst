@@ -149,3 +149,14 @@ The findings are listed below.
        2/pi) of the lobe's sigma, unequal lobes in both orders, garbled
        input). scripts/snm_table.py sets the budget beside the Monte Carlo at
        each corner: SNM sigma within 3%, mean within 0.4 mV (README).
+   * - R9
+     - 0.257 mA against 0.3 mA on the schematic, before the drawn slice
+       added its wire capacitance. Every read and half-select swings each
+       bitline of the open row fully.
+     - Serious
+     - Split by block (scripts/supply_split.py) and three recorded attempts
+       on the timing chain: the read wordline ended at sae, a shorter sense
+       delay, low-voltage stages gated by mode, a half-size replica. None kept
+       every read right below 0.3 mA.
+     - supply_current, extracted slice: 0.336 mA, best attempt 0.320 mA
+       (doc/design_notes.rst, note 11). Missed, listed on signoff/pending.
