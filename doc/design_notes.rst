@@ -284,6 +284,6 @@ sense amplifier and in bits for the slice.
      - 5.26
      - 4 of 4
 
-The sense offset sigma is the larger of the bench's two supply points. The
-macro benches, read_access and function_short, have not yet been run at the
+Where the sense offset ran at two supply points, the larger sigma is given.
+The macro benches, read_access and function_short, have not yet been run at the
 crossings.

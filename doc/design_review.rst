@@ -160,3 +160,17 @@ The findings are listed below.
        every read right below 0.3 mA.
      - supply_current, extracted slice: 0.336 mA, best attempt 0.320 mA
        (doc/design_notes.rst, note 11). Missed, listed on signoff/pending.
+   * - R8
+     - The sign-off took 53 minutes against an aim of 30, set by one
+       35-minute function_full run. The print step of ``.tran`` also capped
+       ngspice's step, and eight macro runs filled 18 GB of 24.
+     - Serious
+     - Bit-judging benches print every 1 ns. read_access takes fine steps
+       only in its measured windows, through a pace source. The Makefile
+       takes its job count from the memory available and the 2.4 GB of the
+       largest run.
+     - read_access against a 10 ps reference at ss_cold, -40 C, 1.71 V:
+       access, split and decode margin within 0.4%, 201 against 482 s
+       (doc/design_notes.rst, note 5). function_full in low-voltage mode 15
+       minutes alone. ``.ci/run`` still took 60 minutes with the slice
+       extracted, listed as ci_time on signoff/pending (README, 2.3).

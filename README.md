@@ -41,64 +41,118 @@ kit's own mismatch for that device size.
 
 ## 2 Results
 
-The figures below come from the schematic, with junction areas on every
-project MOSFET and estimated wire loads. The column slice is not drawn yet, so
-read access, bitline split and supply current are schematic figures with
-estimated wire loads, not extracted ones. Every figure is from the sign-off
-run of `.ci/run` on a clean clone on 2026-12-25 (`signoff run
-signoff/bilevel_store.toml -j 8`, report.json), which ran each row at every
-corner of the limits file: tt, ss_cold, ff_hot, sf_hot and fs_cold, with
-read_access at both -40 and 85 C. Monte Carlo rows use 200 samples (100 for
-the sense amplifier) with signoff's fixed seeds.
+Every figure below comes from the sign-off run of `.ci/run` on a clean clone
+on 2026-12-25 (`signoff run signoff/bilevel_store.toml` and `signoff run
+signoff/column_slice.toml`, report.json of each), which ran each row at every
+corner of its limits file: tt, ss_cold, ff_hot, sf_hot and fs_cold, with the
+timing rows at both -40 and 85 C. The macro benches (read access, split,
+decode margin, function, supply and leakage) simulate the drawn column slice
+extracted (capacitance only) in all eight slices, with the eight neighbouring
+columns, the decoder, the timing chain and the controller as schematics. The
+cell, sense amplifier and SNM budget rows run on the schematic. Monte Carlo
+rows use 200 samples (100 for the sense amplifier) with signoff's fixed seeds.
 
 | Row | Limit | Worst figure | Where | Run |
 |---|---|---|---|---|
-| Read SNM, mean minus 4 sigma, 1.45 V | at least 30 mV | 232.2 mV | worst mean (sf_hot) less 4 times worst sigma (fs_cold) | read_snm, schematic |
-| Read SNM, mean minus 5 sigma, 1.45 V (stretch) | at least 30 mV | 218.8 mV | as above | read_snm, schematic |
-| Write trip, mean minus 4 sigma, 1.45 V | at least 100 mV | 323.1 mV | worst mean (fs_cold) less 4 times worst sigma (ss_cold) | write_trip, schematic |
-| SNM budget sigma, 1.45 V | reported | 17.5 to 18.8 mV | all corners | snm_budget, nominal, schematic |
-| Read access, fast mode | at most 4 ns | 2.19 ns | ss_cold, -40 C, 1.71 V | read_access, schematic |
-| Read access, low-voltage mode | at most 9 ns | 4.84 ns | ss_cold, -40 C, 1.45 V | read_access, schematic |
-| Bitline split at sae, 1.45 V | at least 90 mV | 1480 mV | sf_hot, -40 C | read_access, schematic |
-| Decode margin, fast mode (project row) | at least 0.1 ns | 0.237 ns | ff_hot corner at -40 C, 1.71 V | read_access, schematic |
-| Decode margin, low-voltage mode (project row) | at least 0.1 ns | 0.328 ns | ff_hot corner at -40 C, 1.45 V | read_access, schematic |
-| Sense offset sigma, 1.45 V | at most 15 mV | 5.90 mV | tt | sense_offset, schematic |
-| Supply current, 100 MHz, 1.8 V | at most 0.3 mA | 0.257 mA | tt | supply_current, schematic |
-| Array standby leakage, 1.89 V, 85 C (stretch) | at most 1 uA | 0.029 uA | ff_hot | standby_leakage, schematic |
-| Checkerboard and inverse, 32 words | 512 bits | 512 bits | tt, both modes | function_full, schematic |
-| Words 0, 1, 30, 31, both patterns | 64 bits | 64 bits | every corner, both modes | function_short, schematic |
-| Reset during a read keeps words 0 and 1 (project row) | 16 bits | 16 bits | every corner, both modes | function_short, schematic |
-| dout holds through writes and idle cycles (project row) | 40 bits | 40 bits | every corner, both modes | function_short, schematic |
+| Read SNM, mean, 1.45 V | at least 30 mV | 285.4 mV | sf_hot | read_snm, schematic |
+| Read SNM, sigma, 1.45 V | at most 173 mV | 13.3 mV | fs_cold | read_snm, schematic |
+| Write trip, mean, 1.45 V | at least 100 mV | 430.8 mV | fs_cold | write_trip, schematic |
+| Write trip, sigma, 1.45 V | at most 337 mV | 26.9 mV | ss_cold | write_trip, schematic |
+| SNM budget, sigma of the SNM (stretch) | reported | 12.0 to 13.3 mV | all corners | snm_budget, schematic |
+| Read access, fast mode | at most 4 ns | 2.904 ns | ss_cold, -40 C, 1.71 V | read_access, extracted slice |
+| Read access, low-voltage mode | at most 9 ns | no figure at sf_hot, -40 C (see below) | | read_access, extracted slice |
+| Bitline split at sae, 1.45 V | at least 90 mV | no figure at sf_hot, -40 C | | read_access, extracted slice |
+| Decode margin, fast mode (project row) | at least 0.1 ns | 0.216 ns | ff_hot, -40 C | read_access, extracted slice |
+| Decode margin, low-voltage mode (project row) | at least 0.1 ns | no figure at sf_hot, -40 C | | read_access, extracted slice |
+| Sense offset sigma | at most 15 mV | 5.90 mV | tt, 1.45 V | sense_offset, schematic |
+| Supply current, 100 MHz, 1.8 V | at most 0.3 mA | 0.336 mA, missed | tt | supply_current, extracted slice |
+| Array standby leakage, 1.89 V, 85 C (stretch) | at most 1 uA | 0.029 uA | ff_hot | standby_leakage, extracted slice |
+| Checkerboard and inverse, 32 words | 512 bits | 512 bits | tt, both modes | function_full, extracted slice |
+| Words 0, 1, 30, 31, fast mode | 64 bits | 44 bits, missed | fs_cold (ss_cold 52) | function_short, extracted slice |
+| Words 0, 1, 30, 31, low-voltage mode | 64 bits | 64 bits | every corner | function_short, extracted slice |
+| Reset during a read keeps words 0 and 1 (project rows) | 16 bits | fast mode 8 bits at fs_cold, missed; low-voltage mode 16 | | function_short, extracted slice |
+| dout holds through writes and idle cycles (project rows) | 40 bits | fast mode 0 bits at fs_cold, missed; low-voltage mode 40 | | function_short, extracted slice |
+| Slice read, rows 0 and 15, 1.45 V, -40 and 85 C | 4 bits | 4 bits | every corner | slice_read, extracted slice |
+| Slice area (stretch) | reported | 824.1 um2 | | column_slice layout |
 
-At ss and fs, -40 C, 1.45 V, the decode margin is 30.4% and 29.9% of the
-replica's own delay, against an aim of 25% (doc/design_notes.rst, note 4,
-from single-corner runs of `signoff sim`).
+Reads of 1 from the drawn column that follow a read of the neighbouring column
+are lost in fast mode at -40 C on the slow-NMOS corners, and in low-voltage
+mode read_access found no rising dout at sf_hot, -40 C. The cause is not yet
+found (doc/design_notes.rst, note 12), and these rows are on signoff/pending,
+as is the supply current, missed after three recorded attempts (note 11).
+Before the slice was drawn, with estimated wire loads on the schematic, the
+same rows passed at every corner.
 
-### 2.1 Time of the sign-off run
+### 2.1 The column slice
 
-report.json gives the seconds of each check: the spec check took 3107 s
-(51.8 minutes) on 8 cores, and every other check 0 s. The whole of `.ci/run`
-took about 53 minutes, against the plan's aim of 30. The core-minutes of each
-bench below were read from the run folders of the same run (from the time a
-deck was written to the time its log was closed).
+The slice (column_slice: 16 cells, precharge, one mux leg, the write driver
+and the sense amplifier that it shares with its neighbour) is drawn by
+layout/column_slice.tcl with Magic's sky130 device generators. It has zero
+DRC errors in Magic's rules and the kit's KLayout deck, and its 129 devices
+and 27 ports match the schematic in LVS. Its area is 824.1 um2 (6.81 um wide),
+or 51.5 um2 for each of its 16 bits, of which the bitcell itself takes
+14.9 um2 (5.1 by 2.92 um). Extraction gives 217.3 fF of wiring, with 20.6 and
+20.2 fF on bl and blb and 10.3 and 9.2 fF on dl and dlb. doc/column_slice_layout.png
+(`make plots-layout`) shows it.
 
-| Benches | Runs | Plan, core-minutes | Run, core-minutes |
-|---|---|---|---|
-| read_snm, write_trip | 2000 | 24 | 11.0 |
-| sense_offset | 1000 | 25 | 50.2 |
-| read_access | 20 | 30 | 65.5 |
-| model | 10 | 25 | not built |
-| function_short | 10 | 40 | 59.6 |
-| function_full | 2 | 40 | 61.7 |
-| Others (snm_budget, supply_current, standby_leakage) | 7 | 25 with flow and slice checks | 7.3 |
-| Planted faults | | 40 | not built |
-| Total | | 250 | 255 |
+### 2.2 Read SNM budget beside the Monte Carlo
 
-The run is set by function_full in low-voltage mode, one ngspice run of 35
-minutes that can't be split across cores. It started 17 minutes into the
-spec check, after the Monte Carlo rows and read_access, and ended 22 minutes
-after every other run. The time over the aim
-is listed on signoff/pending.
+The budget (snm/budget.py) predicts each lobe's sigma from the SNM slope of
+each cell device and the kit's mismatch for its size, and the SNM's mean and
+sigma as the smaller of two correlated lobes (Clark, "The greatest of a finite
+set of random variables", 1961). The table compares it with read_snm's 200
+samples at 1.45 V, from one run of the read SNM rows (`signoff run` of those
+rows alone, `scripts/snm_table.py` on its report), on the schematic.
+
+| Corner | Lobe sigma, budget / MC (mV) | Ratio | SNM sigma, budget / MC (mV) | Ratio | Lobe mean - 4 sigma, budget / MC (mV) | Smaller lobe mean - 4 sigma, budget / MC (mV) |
+|---|---|---|---|---|---|---|
+| tt | 18.1 / 19.5 | 0.93 | 12.3 / 12.5 | 0.99 | 273.3 / 268.9 | 283.1 / 282.4 |
+| ss_cold | 18.3 / 19.6 | 0.93 | 12.8 / 12.9 | 0.99 | 276.0 / 272.3 | 284.9 / 284.7 |
+| ff_hot | 18.2 / 19.6 | 0.93 | 12.2 / 12.4 | 0.98 | 256.1 / 251.6 | 266.6 / 265.5 |
+| sf_hot | 17.5 / 18.9 | 0.92 | 12.0 / 12.4 | 0.97 | 228.4 / 223.7 | 237.8 / 235.9 |
+| fs_cold | 18.8 / 20.2 | 0.93 | 13.3 / 13.3 | 1.00 | 293.7 / 290.1 | 302.4 / 302.9 |
+
+The smaller lobe's mean minus 4 sigma is an optimistic tail, since the
+minimum of two lobes is not Gaussian. The level at which either lobe fails
+with the probability of a 4-sigma tail lies 10 to 12 mV lower (tt 270.4,
+ss_cold 273.1, ff_hot 253.2, sf_hot 225.6, fs_cold 290.7 mV), close to the
+per-lobe mean minus 4 sigma.
+
+### 2.3 Time and memory of the sign-off run
+
+`.ci/run` took 60 minutes on 8 cores against an aim of 30, and is listed on
+signoff/pending. The spec check of the macro took 3193 s, its planted fault
+234 s, and the whole column_slice configuration about 2.5 minutes (spec
+124 s, DRC 12 s, LVS 1 s). The rows run in the locked order of the limits
+file, so function_full, the longest single run, starts only after the Monte
+Carlo and sense offset runs. The table gives each bench's runs, the sum of
+ngspice's own analysis time (or the run folder's times where a deck prints no
+rusage), the longest run and the peak memory that ngspice reported
+(`rusage space`).
+
+| Bench | Runs | Core-minutes | Longest run (s) | Peak memory (MB) |
+|---|---|---|---|---|
+| read_snm | 1000 | 9.1 | 1 | not printed (cell deck) |
+| write_trip | 1000 | 14.2 | 1 | not printed (cell deck) |
+| sense_offset | 1000 | 123.7 | 13 | about 60 (ps) |
+| read_access | 20 | 109.0 | 402 | 2211 |
+| function_short | 10 | 41.8 | 306 | 2210 |
+| function_full | 2 | 35.9 | 1140 | 2211 |
+| supply_current | 1 | 7.7 | 461 | 2210 |
+| standby_leakage | 1 | 1.8 | 105 | 1598 |
+| slice_read | 10 | about 5 | about 30 | about 290 |
+
+Each whole-macro run holds 2.2 GB, so `make` runs at most
+(MemAvailable - 2 GB) / 2.4 GB of them at once, and never more than the
+cores. The step of each macro bench is set on purpose (doc/design_notes.rst,
+note 5): 1 ns where only bits are judged, and fine steps only in the windows
+that read_access measures, checked against a 10 ps reference.
+
+### 2.4 Crossings and mismatch
+
+The crossings (`make crossings`) and the whole-macro mismatch run (`make
+mismatch`) run outside CI. Their results are in doc/design_notes.rst, notes
+13 and 14.
 
 ## 3 Tools and set-up
 
