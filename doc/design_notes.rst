@@ -287,3 +287,17 @@ sense amplifier and in bits for the slice.
 Where the sense offset ran at two supply points, the larger sigma is given.
 The macro benches, read_access and function_short, have not yet been run at the
 crossings.
+
+14 Whole-macro mismatch in low-voltage mode
+-------------------------------------------
+
+``make mismatch`` ran function_short in low-voltage mode at ss_cold, -40 C,
+1.45 V, with the slice extracted, on 10 fixed-seed mismatch samples (seeds 1
+to 10, kit mismatch switched on) beside the nominal run (build/mismatch,
+bench/mismatch.toml). Every sample read 64 of 64 bits, kept words 0 and 1
+through the late reset (16 of 16) and held dout through writes and idle
+cycles (40 of 40). Because every sample gave the same counts, signoff could
+not show from the counts alone that mismatch acted, and left its stretch row
+unmeasured. The time from the clock edge to dout crossing vdd/2 in the first
+read of word 1, read from each sample's waveform table, ran from 6.229 to
+6.573 ns against 6.273 ns nominal, so the samples did differ.
