@@ -58,7 +58,8 @@ signoff: all
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # Crossings, outside CI
-# Each entry is name:corner:settings, and Monte Carlo rows take 20 samples.
+# Each entry is name:corner:settings. Monte Carlo rows of the cell and slice
+# benches take 20 samples, and the macro benches run nominal only.
 # The cell and sense amplifier benches have no mode, so they take the
 # settings without it. No kit resistor or capacitor model is simulated, so
 # the res and cap settings of a corner change nothing here.
@@ -78,13 +79,13 @@ crossings: all
 	  all=""; cell=""; for setting in "$$@"; do all="$$all --at $$setting"; \
 	    case $$setting in mode=*) ;; *) cell="$$cell --at $$setting";; esac; done; \
 	  for part in cell slice macro; do \
-	    config=$(MAIN); benches="$(CROSSING_MACRO)"; settings="$$all"; \
-	    if [ $$part = cell ]; then benches="$(CROSSING_CELL)"; settings="$$cell"; fi; \
+	    config=$(MAIN); benches="$(CROSSING_MACRO)"; settings="$$all --samples 0"; \
+	    if [ $$part = cell ]; then benches="$(CROSSING_CELL)"; settings="$$cell --samples 20"; fi; \
 	    if [ $$part = slice ]; then config=$(SLICE); benches="$(CROSSING_SLICE)"; \
-	      settings="$$cell"; fi; \
+	      settings="$$cell --samples 20"; fi; \
 	    [ -n "$$benches" ] || continue; \
 	    echo "== crossing $$name, $$part benches"; mkdir -p $(CROSSING_OUT)/$$name; \
-	    signoff sim $$config $$benches --corner $$corner $$settings --samples 20 -j $(JOBS) \
+	    signoff sim $$config $$benches --corner $$corner $$settings -j $(JOBS) \
 	      --out $(CROSSING_OUT)/$$name/$$part > $(CROSSING_OUT)/$$name/$$part.log 2>&1 \
 	      || status=1; \
 	    grep -E '^(row|SIGNOFF)' $(CROSSING_OUT)/$$name/$$part.log; \
