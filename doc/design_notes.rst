@@ -285,8 +285,50 @@ sense amplifier and in bits for the slice.
      - 4 of 4
 
 Where the sense offset ran at two supply points, the larger sigma is given.
-The macro benches, read_access and function_short, have not yet been run at the
-crossings.
+
+The macro benches, read_access and function_short, were then run nominal at
+the same crossings with the slice extracted (``make crossings CROSSING_CELL=
+CROSSING_SLICE=``, build/crossings/NAME/macro). In fast mode at -40 C reads
+were lost as in note 12, and read_access found no rising dout at sf, -40 C,
+1.45 V, as in the sign-off run. Every other row was met. The crossing ff,
+-40 C, 1.89 V sets fast mode for both function rows, and ff, 85 C, 1.55 V
+sets low-voltage mode for both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Access fast / low (ns)
+     - Split at sae, 1.45 V (mV)
+     - Decode margin fast / low (ns)
+     - function_short bits fast / low
+   * - ss, 85 C
+     - 2.799 / 5.054
+     - 1159
+     - 0.351 / 0.487
+     - 64 / 64
+   * - ff, -40 C, 1.89 V
+     - 1.639 / none
+     - 627 (at 1.89 V)
+     - 0.179 / none
+     - 60, missed
+   * - sf, -40 C
+     - 2.526 / no figure
+     - no figure
+     - 0.263 / no figure
+     - 56, missed / 64
+   * - fs, 85 C
+     - 2.347 / 4.110
+     - 1030
+     - 0.312 / 0.442
+     - 64 / 64
+   * - ff, 85 C, 1.55 V
+     - none / 2.971
+     - 1253 (at 1.55 V)
+     - none / 0.277
+     - 64
+
+The reset and hold rows were met at every crossing.
 
 14 Whole-macro mismatch in low-voltage mode
 -------------------------------------------

@@ -151,8 +151,12 @@ that read_access measures, checked against a 10 ps reference.
 ### 2.4 Crossings and mismatch
 
 The crossings (`make crossings`) and the whole-macro mismatch run (`make
-mismatch`) run outside CI. Their results are in doc/design_notes.rst, notes
-13 and 14.
+mismatch`) run outside CI, and their results are in doc/design_notes.rst,
+notes 13 and 14. Every cell, sense amplifier and slice row was met at every
+crossing. The macro lost reads in fast mode at -40 C there too (ff, 1.89 V,
+60 of 64 bits, and sf, 56), as in the sign-off run. Under mismatch, 10
+samples of function_short in low-voltage mode at ss_cold, 1.45 V, read every
+bit right.
 
 ## 3 Tools and set-up
 
