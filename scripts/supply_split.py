@@ -25,6 +25,7 @@ BLOCKS = [
     ("row", re.compile(r"^X(decode|wldrv\d+|select)\b")),
     ("array", re.compile(r"^X(slice|column)\d+\b")),
 ]
+PERIPHERY = [("periphery", re.compile(r"^X(write|sense)\b"))]
 SLICES = 8
 SUPPLY = re.compile(r"^Vdd\s+vdd\s+0\s+(.+)$", re.MULTILINE)
 WINDOW = "from={4*per} to={12*per}"
@@ -42,6 +43,35 @@ def supply_wave(text):
     return match.group(1)
 
 
+def move_supplies(text, subckt, blocks, wave):
+    """Each block's instances inside subckt moved onto their own copy of Vdd.
+
+    blocks holds (name, pattern) pairs. Returns the text and the number of
+    instances moved for each block.
+    """
+    out = []
+    inside = False
+    moved = {name: 0 for name, _ in blocks}
+    for line in text.splitlines():
+        if line.startswith(f".subckt {subckt} "):
+            inside = True
+            out.append(line)
+            out += [f"Vsupply_{name} vdd_{name} 0 {wave}" for name, _ in blocks]
+            continue
+        if inside and line.startswith(".ends"):
+            inside = False
+        if inside:
+            for name, pattern in blocks:
+                if pattern.match(line):
+                    line = replace_supply(line, f"vdd_{name}")
+                    moved[name] += 1
+                    break
+        out.append(line)
+    if inside:
+        raise ValueError(f"{subckt} has no .ends in the deck")
+    return "\n".join(out) + "\n", moved
+
+
 def split_macro(text, wave):
     """Each block of bilevel_store on its own source, a copy of Vdd.
 
@@ -49,52 +79,20 @@ def split_macro(text, wave):
     times slower than the plain deck, so each block gets a source to ground
     instead, as Vdd itself is.
     """
-    out = []
-    inside = False
-    found = set()
-    for line in text.splitlines():
-        if line.startswith(".subckt bilevel_store "):
-            inside = True
-            out.append(line)
-            for block, _ in BLOCKS:
-                out.append(f"Vsupply_{block} vdd_{block} 0 {wave}")
-            continue
-        if inside and line.startswith(".ends"):
-            inside = False
-        if inside:
-            for block, pattern in BLOCKS:
-                if pattern.match(line):
-                    line = replace_supply(line, f"vdd_{block}")
-                    found.add(block)
-                    break
-        out.append(line)
-    missing = [block for block, _ in BLOCKS if block not in found]
-    if inside or missing:
+    text, moved = move_supplies(text, "bilevel_store", BLOCKS, wave)
+    missing = [block for block, count in moved.items() if not count]
+    if missing:
         raise ValueError(f"no bilevel_store subcircuit with blocks {missing} in the deck")
-    return "\n".join(out) + "\n"
+    return text
 
 
 def split_slice(text, wave):
     """The write driver and sense amplifier of each slice on their own source."""
-    out = []
-    inside = False
-    found = 0
-    for line in text.splitlines():
-        if line.startswith(".subckt column_slice "):
-            inside = True
-            out.append(line)
-            out.append(f"Vsupply_periphery vdd_periphery 0 {wave}")
-            continue
-        if inside and line.startswith(".ends"):
-            inside = False
-        if inside and re.match(r"^X(write|sense)\b", line):
-            line = replace_supply(line, "vdd_periphery")
-            found += 1
-        out.append(line)
-    if found != 2:
+    text, moved = move_supplies(text, "column_slice", PERIPHERY, wave)
+    if moved["periphery"] != 2:
         raise ValueError(f"expected the write driver and sense amplifier in column_slice, "
-                         f"found {found}; an extracted slice needs --no-periphery")
-    return "\n".join(out) + "\n"
+                         f"found {moved['periphery']}; an extracted slice needs --no-periphery")
+    return text
 
 
 def measures(text, periphery):
