@@ -16,7 +16,10 @@
 .subckt timing_chain clk access write mode pre_n wl_en wd_en sae vdd vss
 
 * replica flop reset, a pulse after each falling clk edge
-* Recovery of the flop ends about 4 ns before the next rising edge.
+* Eight delay stages. With four the pulse was 0.4 to 0.7 ns at sf, -40 C,
+* 1.45 V and once left the flop set, so the replica did not rise on the next
+* access. Eight give twice the width, and recovery still ends well before the
+* next rising edge in fast mode.
 XPCB  ckb   clk  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNCB  ckb   clk  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPD1  ckd1  clk  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -27,10 +30,18 @@ XPD3  ckd3  ckd2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3  ad=0.2436 as=0.24
 XND3  ckd3  ckd2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPD4  ckd4  ckd3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XND4  ckd4  ckd3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPD5  ckd5  ckd4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XND5  ckd5  ckd4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPD6  ckd6  ckd5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XND6  ckd6  ckd5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPD7  ckd7  ckd6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XND7  ckd7  ckd6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPD8  ckd8  ckd7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XND8  ckd8  ckd7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPRA  rrst_n ckb  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XPRB  rrst_n ckd4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPRB  rrst_n ckd8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNRA  rrst_n ckb  rrs vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XNRB  rrs    ckd4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNRB  rrs    ckd8 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * replica flop
 * The controller's address flops are dfxtp_1. dfrtp_1 adds the reset this

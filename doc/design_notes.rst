@@ -211,20 +211,50 @@ wordline stays open for the whole high phase. The next steps would be a
 self-timed end to the write wordline and a replica that switches once a
 cycle. The row is listed on signoff/pending with its best figure.
 
-12 Reads of the drawn column lost in fast mode at -40 C
--------------------------------------------------------
+12 Reads of the drawn column lost at -40 C, and a missing replica edge
+-----------------------------------------------------------------------
 
 The sign-off run of ``.ci/run`` on a clean clone (2026-12-25, report.json)
 was the first to run every corner with the slice extracted and the write
 driver of note 10. In fast mode at fs_cold, -40 C, 1.71 V function_short
-read 44 of 64 bits, and at ss_cold 52. The reads that failed were reads of 1
-from the drawn column (words 1 and 31) that followed a read from the
-neighbouring column, and dout stayed at 0. read_access, which reads words 1,
-31 and 1 in the drawn column only, passed at the same corners. In
-low-voltage mode read_access at sf_hot, -40 C, 1.45 V found no rising dout in
-a counted read and gave no figure. The cause is not yet found. The rows
-involved are listed on signoff/pending. The slowed output latch of note 7 and
-the data lines left by the read of the other column are the first suspects.
+read 44 of 64 bits, and at ss_cold 52; at the crossings ff, -40 C, 1.89 V
+and sf, -40 C it read 60 and 56 (note 13). In low-voltage mode read_access at
+sf_hot, -40 C, 1.45 V gave no figure. These were two faults.
+
+Lost reads. A rerun of function_short at fs_cold in fast mode with the slice's
+inner nodes saved (``signoff sim signoff/bilevel_store.toml function_short
+--corner fs_cold --at mode=0 --samples 0``, build/n12/fs_fast) showed every
+write right and every read of 1 from the drawn column lost: the cell held 1,
+dlb fell, but the latch resolved with sense low. The extracted netlist gave
+the cause. The metal 4 risers of the sense nodes had been placed by the
+general column allocator: sense beside the vdd riser and the fall_b riser,
+sense_b beside the sae riser. sae coupled 3.76 fF to sense_b against 0.28 fF
+to sense, vdd 3.62 against 1.10 fF, fall_b 1.69 against 0.09 fF. The rising
+sae lifted sense_b as the latch resolved, an offset against reads of 1 that
+the slow NMOS tail at -40 C could not overcome. With only these three
+capacitors made equal in a copy of the extracted netlist, the same run read
+word 1 right (build/n12/fs_fast/spec/function_short/probe2). Fix: the layout
+script now places the two sense risers side by side between two vss shields
+tied to every vss track that they cross, a mirror pair
+(layout/column_slice.tcl). The extracted totals are now 19.08 and 18.60 fF,
+sae 0.32 and 0.31 fF, vdd 1.75 and 1.23 fF, and the two nodes couple 7.15 fF
+to each other. DRC and LVS stay clean. The slice grew from 6.81 to 7.40 um
+wide, 824.1 to 895.5 um2.
+
+Missing replica edge. In the read_access run at sf_hot, -40 C, 1.45 V
+(build/n12/sf_low) the replica did not rise in the first write, so the
+decode margin found no edge. The replica flop is reset by a pulse after each
+falling clock edge, and the pulse, set by four delay stages, was 0.7 ns after
+the first falling edge but 0.44 ns after the second, which left the flop set
+(build/n12/sf_low/spec/read_access/probe). Fix: eight delay stages, twice
+the width (circuit/timing_chain.spice).
+
+After both fixes, nominal runs with the slice extracted read every bit:
+function_short in fast mode at fs_cold 64, 16 and 40 bits (build/n12/fs_fast2),
+at ss_cold 64, 16 and 40 (build/n12/ss_fast), at ff, -40 C, 1.89 V 64, 16 and 40 (build/n12/ff_fast) and at
+sf, -40 C, 1.71 V 64, 16 and 40 (build/n12/sf_fast); read_access at sf_hot, -40 C, 1.45 V measured
+5.336 ns, a split of 1297 mV and a decode margin of 0.377 ns, 27.3% of the
+replica delay (build/n12/sf_low2).
 
 13 Crossings of the cell, sense amplifier and slice benches
 -----------------------------------------------------------
@@ -328,7 +358,11 @@ sets low-voltage mode for both.
      - none / 0.277
      - 64
 
-The reset and hold rows were met at every crossing.
+The reset and hold rows were met at every crossing. The table was made
+before the two fixes of note 12. After them, function_short in fast mode read
+64 of 64 bits at ff, -40 C, 1.89 V and at sf, -40 C, 1.71 V, and read_access
+at sf, -40 C, 1.45 V gave 5.336 ns, 1297 mV and 0.377 ns (the runs named in
+note 12). The other crossings were not run again.
 
 14 Whole-macro mismatch in low-voltage mode
 -------------------------------------------

@@ -261,6 +261,7 @@ set rows {
 }
 
 set track_pitch 0.64
+set sense_block {vss sense sense_b vss}
 set row_start   0.5
 
 # element x positions, diffusions 0.3 apart
@@ -467,31 +468,72 @@ proc periphery {top} {
     }
 
     # metal 4 risers for nets with more than one track, sharing a column
-    # where their spans are 0.8 um apart
+    # where their ends are 0.3 um apart. The sense amplifier's two nodes rise
+    # side by side between two vss shields, a mirror pair: on the first
+    # drawing sense ran beside the vdd riser and sense_b beside the sae riser
+    # (3.8 fF against 0.3 fF), and reads of 1 were lost at fs, -40 C.
+    global sense_block
     set spans {}
+    set block_keys {}
     foreach net [lsort -unique [lmap key [array names track_net] {set track_net($key)}]] {
         set keys [lsearch -all -inline -glob [array names track_net] */$net]
         if {[llength $keys] < 2} continue
         set ys [lmap key $keys {set track_y($key)}]
-        lappend spans [list [tcl::mathfunc::max {*}$ys] [tcl::mathfunc::min {*}$ys] $keys]
+        set span [list [tcl::mathfunc::max {*}$ys] [tcl::mathfunc::min {*}$ys] $keys]
+        if {[lsearch -exact $sense_block $net] >= 0 && $net ne "vss"} {
+            lappend block_keys $net $span
+        } else {
+            lappend spans [concat $span [list [list $net]]]
+        }
     }
+    set highs [lmap {net span} $block_keys {lindex $span 0}]
+    set lows  [lmap {net span} $block_keys {lindex $span 1}]
+    lappend spans [list [tcl::mathfunc::max {*}$highs] [tcl::mathfunc::min {*}$lows] {} $sense_block]
     set column_floor {}
     foreach span [lsort -real -decreasing -index 0 $spans] {
-        lassign $span high low keys
+        lassign $span high low keys nets
+        # first run of free columns as wide as the span's nets
+        set width [llength $nets]
         set column 0
-        while {$column < [llength $column_floor] && [lindex $column_floor $column] < $high + 0.8} {
+        while 1 {
+            set free 1
+            for {set c $column} {$c < $column + $width} {incr c} {
+                if {$c < [llength $column_floor] && [lindex $column_floor $c] >= $high + 0.64 - 1e-6} continue
+                if {$c >= [llength $column_floor]} continue
+                set free 0
+            }
+            if {$free} break
             incr column
         }
-        set x [expr {$row_start + 0.3 + $column * $track_pitch}]
-        if {$column < [llength $column_floor]} {
+        foreach net $nets {
+            while {[llength $column_floor] <= $column} {lappend column_floor 1e9}
             lset column_floor $column $low
-        } else {
-            lappend column_floor $low
-        }
-        rect m4 [expr {$x - 0.17}] [expr {$low - 0.17}] [expr {$x + 0.17}] [expr {$high + 0.17}]
-        foreach key $keys {
-            via3 $x $track_y($key)
-            lappend track_x($key) $x
+            set x [expr {$row_start + 0.3 + $column * $track_pitch}]
+            incr column
+            if {$width == 1} {
+                set net_high $high
+                set net_low $low
+                set net_keys $keys
+            } elseif {[dict exists $block_keys $net]} {
+                lassign [dict get $block_keys $net] net_high net_low net_keys
+            } else {
+                # shield over the whole block, tied to every track of its net
+                # that it crosses
+                set net_high $high
+                set net_low $low
+                set net_keys {}
+                foreach key [array names track_net] {
+                    if {$track_net($key) eq $net && $track_y($key) <= $high && $track_y($key) >= $low} {
+                        lappend net_keys $key
+                    }
+                }
+                if {$net_keys eq {}} {error "shield $net at x $x crosses no track of its net"}
+            }
+            rect m4 [expr {$x - 0.17}] [expr {$net_low - 0.17}] [expr {$x + 0.17}] [expr {$net_high + 0.17}]
+            foreach key $net_keys {
+                via3 $x $track_y($key)
+                lappend track_x($key) $x
+            }
         }
     }
 
