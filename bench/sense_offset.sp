@@ -1,21 +1,24 @@
-sense_offset: sense amplifier input offset from one staircase transient
+sense_offset: sense amplifier input offset by bisection over single-step transients
 * -----------------------------------------------------------------------------
-* sense_offset.sp  Sense amplifier offset by input staircase
+* sense_offset.sp  Sense amplifier offset by bisection
 * -----------------------------------------------------------------------------
 
 .param vdd=1.8 mode=0
 
 * -----------------------------------------------------------------------------
-* Staircase
+* Trials
 * -----------------------------------------------------------------------------
 
-* Each step precharges, applies a split, fires sae and keeps dout until the
-* next precharge. The split dl - dlb runs from first in stride increments, and
-* a positive offset_mv means dl must exceed dlb by that much to read 1.
-.param steps=91  first=-45m  stride=1m  common=40m
+* Each trial is one step from the same initial state: precharge, apply the
+* split held by Vsplit, fire sae and keep dout. A positive offset_mv means dl
+* must exceed dlb by that much to read 1.
+* dout is read just before the next develop would start, because at ss, -40 C
+* the output latch is still settling when sae falls.
+.param bottom=-45m  top=45m  resolution=0.25m  nudge=0.1m  guard=2m  common=40m
 .param period=5n  t_dev=1.2n  t_fire=3.4n  t_close=4.8n  edge=100p
-.csparam steps={steps} first={first} stride={stride}
-.csparam period={period} t_dev={t_dev} t_fire={t_fire}
+.param t_read={period+t_dev-100p}
+.csparam bottom={bottom} top={top} resolution={resolution} nudge={nudge} guard={guard}
+.csparam t_fire={t_fire} t_read={t_read}
 
 * -----------------------------------------------------------------------------
 * Supplies and static selects
@@ -45,11 +48,12 @@ Csae sae vss 70f
 * Split sources
 * -----------------------------------------------------------------------------
 
-* The step count advances while develop is low, so the bitline sources move
-* only through the develop edges.
-Vdev develop 0 PULSE(0 1 {t_dev} {edge} {edge} {t_close-t_dev} {period})
-Bbl  bl_src  0 V = {vdd} - v(develop)*({common} - 0.5*({first} + {stride}*floor(time/{period})))
-Bblb blb_src 0 V = {vdd} - v(develop)*({common} + 0.5*({first} + {stride}*floor(time/{period})))
+* The control block changes Vsplit between trials with alter, so the circuit
+* and its mismatch draw are not parsed again.
+Vsplit split   0 {bottom}
+Vdev   develop 0 PULSE(0 1 {t_dev} {edge} {edge} {t_close-t_dev} {period})
+Bbl  bl_src  0 V = {vdd} - v(develop)*({common} - 0.5*v(split))
+Bblb blb_src 0 V = {vdd} - v(develop)*({common} + 0.5*v(split))
 Rbl  bl_src  bl  1k
 Rblb blb_src blb 1k
 
@@ -82,7 +86,7 @@ Xsa   dl  dlb sae dout vdd vss sense_amp
 Xload dout vss vss vdd vdd dout_load sky130_fd_sc_hd__buf_2
 Cdout dout vss 10f
 
-* dout starts low
+* dout starts low in every trial
 .ic v(xsa.hold)=0 v(xsa.hold_b)={vdd}
 
 * -----------------------------------------------------------------------------
@@ -90,7 +94,7 @@ Cdout dout vss 10f
 * -----------------------------------------------------------------------------
 
 * Breakpoints every 50 ps while the latch resolves. Without them the step
-* control strides across the decision and flips steps near the offset.
+* control strides across the decision and flips trials near the offset.
 Vpace pace 0 PWL(0 0 {t_fire} 0 {t_fire+50p} 1m {t_fire+100p} 0 {t_fire+150p} 1m
 + {t_fire+200p} 0 {t_fire+250p} 1m {t_fire+300p} 0 {t_fire+350p} 1m {t_fire+400p} 0
 + {t_fire+450p} 1m {t_fire+500p} 0 {t_fire+550p} 1m {t_fire+600p} 0
@@ -99,80 +103,175 @@ Rpace pace 0 1k
 
 .control
 save v(vdd) v(dl) v(dlb) v(sae) v(dout)
-let stop = period*steps + t_dev
-tran 20p $&stop 0 200p
 
-let supply = v(vdd)[0]
-let level = 0.1*supply
-let diff = v(dl) - v(dlb)
-let split = vector(steps)
-let bit = vector(steps)
-let drift = 0
-let missing = 0
+* A control-language error leaves a vector undefined and makes its test false,
+* so each trial sets a flag only on a positive result and fails without it.
 
-* split as sae rises through 10 %, decision during the next precharge
-let k = 0
-while k < steps
-  let t0 = k*period + t_fire
-  let t1 = t0 + 1e-9
+* bisection state
+setplot const
+let low = bottom
+let high = top
+let low_split = 0
+let high_split = 0
+let center = 0
+let stage = 0
+
+* stages: 0 and 1 range ends, 2 bisection, 3 and 4 retries either side of an
+* undecided bisection trial, 5 and 6 checks outside the bracket
+while stage lt 7
+  if stage eq 0
+    let applied = low
+  end
+  if stage eq 1
+    let applied = high
+  end
+  if stage eq 2
+    let applied = 0.5*(low + high)
+  end
+  if stage eq 3
+    let applied = center - nudge
+  end
+  if stage eq 4
+    let applied = center + nudge
+  end
+  if stage eq 5
+    let applied = low - guard
+  end
+  if stage eq 6
+    let applied = high + guard
+  end
+  let applied_mv = 1000*applied
+
+  alter vsplit dc = $&applied
+  tran 20p $&t_read 0 200p
+  set trial = $curplot
+  unset complete rose follows decided undecided
+
+  * whole trial
+  let points = length(time)
+  if time[points - 1] gt t_read - 1e-12
+    set complete
+  end
+  if $?complete eq 0
+    echo "sense_offset: transient ended early with $&applied_mv mV applied"
+    quit 1
+  end
+
+  * split as sae rises through 10 %
+  let supply = v(vdd)[0]
+  let level = 0.1*supply
+  let diff = v(dl) - v(dlb)
+  let t0 = t_fire
+  let t1 = t_fire + 1e-9
   let below = (time ge t0)*(time lt t1)*(v(sae) lt level)
-  let i1 = floor(mean(time lt t0)*length(time) + mean(below)*length(time) + 0.5)
+  let i1 = floor(mean(time lt t0)*points + mean(below)*points + 0.5)
   let i0 = i1 - 1
-  if (v(sae)[i0] ge level) or (v(sae)[i1] lt level)
-    let missing = missing + 1
-  else
-    let frac = (level - v(sae)[i0])/(v(sae)[i1] - v(sae)[i0])
-    let split[k] = diff[i0] + frac*(diff[i1] - diff[i0])
-    if abs(split[k] - first - k*stride) gt 5e-3
-      let drift = drift + 1
+  if (v(sae)[i0] lt level) and (v(sae)[i1] ge level)
+    set rose
+  end
+  if $?rose eq 0
+    echo "sense_offset: sae did not rise with $&applied_mv mV applied"
+    quit 1
+  end
+  let frac = (level - v(sae)[i0])/(v(sae)[i1] - v(sae)[i0])
+  let split = diff[i0] + frac*(diff[i1] - diff[i0])
+  let split_mv = 1000*split
+  if abs(split - applied) le 5e-3
+    set follows
+  end
+  if $?follows eq 0
+    echo "sense_offset: split $&split_mv mV with $&applied_mv mV applied"
+    quit 1
+  end
+
+  * decision
+  * A bisection trial can land so close to the flip that the latch is still
+  * resolving at t_read. Such a trial is repeated nudge below and above, and
+  * both of those must read clearly.
+  let bit = v(dout)[points - 1]/supply
+  if (bit le 0.2) or (bit ge 0.8)
+    set decided
+  end
+  if (stage eq 2) and (bit gt 0.2) and (bit lt 0.8)
+    set undecided
+  end
+  if ($?decided eq 0) and ($?undecided eq 0)
+    echo "sense_offset: dout at $&bit of the supply with $&applied_mv mV applied"
+    quit 1
+  end
+  echo "sense_offset: trial at $&applied_mv mV, split $&split_mv mV, dout $&bit"
+  set measured = "$&split"
+  set reading = "$&bit"
+  set unresolved = $?undecided
+  setplot const
+  destroy $trial
+  let measured = $measured
+  let one = $reading gt 0.5
+  let unresolved = $unresolved
+  let next = stage + 1
+  unset agrees
+
+  * range ends
+  if stage lt 2
+    if one eq stage
+      set agrees
+    end
+    if $?agrees eq 0
+      let bottom_mv = 1000*bottom
+      let top_mv = 1000*top
+      echo "sense_offset: no flip within $&bottom_mv to $&top_mv mV"
+      quit 1
+    end
+    if stage eq 0
+      let low_split = measured
+    else
+      let high_split = measured
     end
   end
-  let tq = (k + 1)*period + t_dev - 1e-10
-  let iq = floor(mean(time lt tq)*length(time) + 0.5)
-  let bit[k] = v(dout)[iq]/supply
-  let k = k + 1
+
+  * bracket
+  if stage eq 2
+    let next = 2
+    if unresolved
+      let center = applied
+      let next = 3
+    else
+      if one
+        let high = applied
+        let high_split = measured
+      else
+        let low = applied
+        let low_split = measured
+      end
+      if high - low lt resolution
+        let next = 5
+      end
+    end
+  end
+
+  * retries and checks
+  if stage gt 2
+    if one eq ((stage eq 4) or (stage eq 6))
+      set agrees
+    end
+    if $?agrees eq 0
+      echo "sense_offset: trial at $&applied_mv mV reads against the flip"
+      quit 1
+    end
+    if stage eq 3
+      let low = applied
+      let low_split = measured
+    end
+    if stage eq 4
+      let high = applied
+      let high_split = measured
+    end
+  end
+
+  let stage = next
 end
 
-* first step reading 1
-let flip = -1
-let k = 0
-while k < steps
-  if (flip lt 0) and (bit[k] gt 0.5)
-    let flip = k
-  end
-  let k = k + 1
-end
-
-* clear 0 below the flip and clear 1 above it, one step of doubt either side
-let wrong = 0
-let k = 0
-while k < steps
-  if (k lt flip - 1) and (bit[k] gt 0.2)
-    let wrong = wrong + 1
-  end
-  if (k gt flip + 1) and (bit[k] lt 0.8)
-    let wrong = wrong + 1
-  end
-  let k = k + 1
-end
-
-if missing gt 0
-  echo "sense_offset: sae did not rise in $&missing steps"
-  quit 1
-end
-if drift gt 0
-  echo "sense_offset: split off the staircase by more than 5 mV in $&drift steps"
-  quit 1
-end
-if flip le 0
-  echo "sense_offset: no flip within the staircase"
-  quit 1
-end
-if wrong gt 0
-  echo "sense_offset: $&wrong steps read against the flip"
-  quit 1
-end
-let offset_mv = 500*(split[flip - 1] + split[flip])
+let offset_mv = 500*(low_split + high_split)
 echo "offset_mv = $&offset_mv"
 .endc
 

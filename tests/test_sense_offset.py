@@ -1,8 +1,8 @@
 # -----------------------------------------------------------------------------
-# test_sense_offset.py  Offset measurement of the sense_offset deck
+# test_sense_offset.py  Offset bisection of the sense_offset deck
 # -----------------------------------------------------------------------------
-# The deck's own .control block is run on ideal waveforms whose flip point is
-# known, so the measurement is checked without transistors or kit models.
+# The deck's own .control block is run on behavioural sources whose flip point
+# is known, so the measurement is checked without transistors or kit models.
 
 import pathlib
 import re
@@ -19,33 +19,34 @@ DECK = pathlib.Path(__file__).resolve().parent.parent / "bench" / "sense_offset.
 # -----------------------------------------------------------------------------
 
 def measurement_lines():
-    """Title, parameters and .control block of the deck, without its circuit."""
+    """Title, parameters, split source and .control block of the deck."""
     lines = DECK.read_text().splitlines()
     kept = [lines[0]]
     inside = False
     for line in lines[1:]:
         if line.startswith(".control"):
             inside = True
-        if inside or line.startswith((".param", ".csparam")):
+        if inside or line.startswith((".param", ".csparam", "Vsplit")):
             kept.append(line)
         if line.startswith(".endc"):
             inside = False
     assert inside is False and any(l.startswith(".endc") for l in kept)
+    assert any(l.startswith("Vsplit") for l in kept)
     return kept
 
 
-STEP = "({first} + {stride}*floor(time/{period}))"
-LAST_FIRED = "({first} + {stride}*floor((time - {t_fire} - 0.5n)/{period}))"
-
-
-def synthetic_deck(decision, dl_split=STEP, sae=True):
-    """decision: expression in the step split of the last sae, 1 reads one."""
+def synthetic_deck(decision, dl_split="SPLIT", sae=True, dout=True):
+    """decision: dout as a fraction of vdd, in the applied split SPLIT."""
+    split = dl_split.replace("SPLIT", "v(split)")
     sources = [
         "Vdd vdd 0 {vdd}",
-        "Bdl  dl  0 V = {vdd} - {common} + 0.5*" + dl_split,
-        "Bdlb dlb 0 V = {vdd} - {common} - 0.5*" + dl_split,
-        "Bdout dout 0 V = {vdd}*(" + decision.replace("SPLIT", LAST_FIRED) + ")",
+        "Bdl  dl  0 V = {vdd} - {common} + 0.5*(" + split + ")",
+        "Bdlb dlb 0 V = {vdd} - {common} - 0.5*(" + split + ")",
     ]
+    if dout:
+        # dout settles only after sae has fallen, as at ss, -40 C
+        sources.append("Bdout dout 0 V = {vdd}*(time > {t_close} + 0.5e-9)*("
+                       + decision.replace("SPLIT", "v(split)") + ")")
     if sae:
         sources.append("Vsae sae 0 PULSE(0 {vdd} {t_fire} {edge} {edge} "
                        "{t_close-t_fire-edge} {period})")
@@ -64,27 +65,50 @@ def run(tmp_path, text):
     result = subprocess.run([ngspice, "-b", str(path)], cwd=tmp_path,
                             capture_output=True, text=True, timeout=300)
     figures = re.findall(r"^offset_mv = (\S+)", result.stdout, re.MULTILINE)
-    return result.returncode, [float(f) for f in figures], result.stdout
+    return result.returncode, [float(f) for f in figures], result.stdout + result.stderr
+
+
+def assert_fails(tmp_path, text, message):
+    code, figures, log = run(tmp_path, text)
+    assert code != 0 and figures == [], log
+    assert message in log, log
 
 
 # -----------------------------------------------------------------------------
 # Known answers
 # -----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("offset, expected", [(7.3e-3, 7.5), (-12.3e-3, -12.5)])
-def test_known_offset_and_sign(tmp_path, offset, expected):
-    code, figures, log = run(tmp_path, synthetic_deck(f"SPLIT > {offset}"))
+@pytest.mark.parametrize("offset", [7.3, -12.3])
+def test_known_offset_and_sign(tmp_path, offset):
+    code, figures, log = run(tmp_path, synthetic_deck(f"SPLIT > {offset}e-3"))
     assert code == 0, log
-    assert figures == [pytest.approx(expected, abs=0.05)]
+    assert figures == [pytest.approx(offset, abs=0.15)]
 
 
-def test_doubt_next_to_the_flip_is_allowed_on_both_sides(tmp_path):
-    below = "(SPLIT > 4.3e-3) + 0.4*(abs(SPLIT - 4e-3) < 0.2e-3)"
-    above = "(SPLIT > 4.3e-3) - 0.9*(abs(SPLIT - 6e-3) < 0.2e-3)"
-    for decision in (below, above):
-        code, figures, log = run(tmp_path, synthetic_deck(decision))
-        assert code == 0, log
-        assert figures == [pytest.approx(4.5, abs=0.05)]
+def test_offset_is_the_measured_split(tmp_path):
+    deck = synthetic_deck("SPLIT > 7.3e-3", dl_split="SPLIT + 3e-3")
+    code, figures, log = run(tmp_path, deck)
+    assert code == 0, log
+    assert figures == [pytest.approx(10.3, abs=0.15)]
+
+
+def test_split_is_taken_as_sae_rises(tmp_path):
+    elsewhere = "SPLIT + 20e-3*(abs(time - {t_fire} - 0.1e-9) > 0.4e-9)"
+    deck = synthetic_deck("SPLIT > 7.3e-3", dl_split=elsewhere)
+    code, figures, log = run(tmp_path, deck)
+    assert code == 0, log
+    assert figures == [pytest.approx(7.3, abs=0.15)]
+
+
+def test_undecided_trial_at_the_flip_is_retried_either_side(tmp_path):
+    # a 40 uV undecided band at 7.0 mV, met by the bisection trial at 7.03 mV
+    metastable = "(SPLIT > 7e-3) + (0.5 - (SPLIT > 7e-3))*(abs(SPLIT - 7e-3) < 0.04e-3)"
+    code, figures, log = run(tmp_path, synthetic_deck(metastable))
+    assert code == 0, log
+    assert figures == [pytest.approx(7.0, abs=0.15)]
+    applied = [float(v) for v in re.findall(r"trial at (\S+) mV", log)]
+    assert any(abs(v - 6.93125) < 1e-3 for v in applied), log
+    assert any(abs(v - 7.13125) < 1e-3 for v in applied), log
 
 
 # -----------------------------------------------------------------------------
@@ -93,22 +117,37 @@ def test_doubt_next_to_the_flip_is_allowed_on_both_sides(tmp_path):
 
 @pytest.mark.parametrize("decision", ["SPLIT > 70e-3", "SPLIT > -70e-3", "SPLIT < 2e-3"])
 def test_no_flip_in_range_fails(tmp_path, decision):
-    code, figures, log = run(tmp_path, synthetic_deck(decision))
-    assert code != 0 and figures == [], log
+    assert_fails(tmp_path, synthetic_deck(decision), "no flip within")
 
 
-def test_undecided_step_away_from_the_flip_fails(tmp_path):
-    decision = "(SPLIT > 4.3e-3) + 0.5*(abs(SPLIT + 30e-3) < 0.2e-3)"
-    code, figures, log = run(tmp_path, synthetic_deck(decision))
-    assert code != 0 and figures == [], log
+@pytest.mark.parametrize("decision", [
+    "(SPLIT > 7.3e-3) + (abs(SPLIT - 5.3e-3) < 0.5e-3)",
+    "(SPLIT > 7.3e-3) - (abs(SPLIT - 9.3e-3) < 0.5e-3)",
+    "(SPLIT > -12.3e-3) - (abs(SPLIT + 10.5e-3) < 0.5e-3)",
+])
+def test_decision_against_the_flip_fails(tmp_path, decision):
+    assert_fails(tmp_path, synthetic_deck(decision), "reads against the flip")
 
 
-def test_split_off_the_staircase_fails(tmp_path):
-    bumped = "(" + STEP[1:-1] + " + 8e-3*(abs(time - 200n) < 5n))"
-    code, figures, log = run(tmp_path, synthetic_deck("SPLIT > 4.3e-3", dl_split=bumped))
-    assert code != 0 and figures == [], log
+def test_retry_reading_against_the_flip_fails(tmp_path):
+    decision = "(SPLIT > 6.9e-3) + (0.5 - (SPLIT > 6.9e-3))*(abs(SPLIT - 7.03e-3) < 0.02e-3)"
+    assert_fails(tmp_path, synthetic_deck(decision), "reads against the flip")
+
+
+@pytest.mark.parametrize("dl_split", ["0.8*SPLIT", "SPLIT + 8e-3*(abs(SPLIT - 7e-3) < 1e-3)"])
+def test_split_not_following_the_applied_value_fails(tmp_path, dl_split):
+    deck = synthetic_deck("SPLIT > 7.3e-3", dl_split=dl_split)
+    assert_fails(tmp_path, deck, "sense_offset: split")
+
+
+@pytest.mark.parametrize("decision", ["0.5", "(SPLIT > 7.3e-3) - 0.5*(abs(SPLIT - 8.4e-3) < 0.5e-3)"])
+def test_dout_between_the_bands_fails(tmp_path, decision):
+    assert_fails(tmp_path, synthetic_deck(decision), "dout at")
 
 
 def test_missing_sense_enable_fails(tmp_path):
-    code, figures, log = run(tmp_path, synthetic_deck("SPLIT > 4.3e-3", sae=False))
-    assert code != 0 and figures == [], log
+    assert_fails(tmp_path, synthetic_deck("SPLIT > 7.3e-3", sae=False), "sae did not rise")
+
+
+def test_missing_dout_fails(tmp_path):
+    assert_fails(tmp_path, synthetic_deck("SPLIT > 7.3e-3", dout=False), "dout at")
