@@ -377,3 +377,67 @@ not show from the counts alone that mismatch acted, and left its stretch row
 unmeasured. The time from the clock edge to dout crossing vdd/2 in the first
 read of word 1, read from each sample's waveform table, ran from 6.229 to
 6.573 ns against 6.273 ns nominal, so the samples did differ.
+
+15 Sign-off time above its aim of 30 minutes
+--------------------------------------------
+
+``.ci/run`` on 8 cores took 53 minutes on the schematic and 60 minutes once
+the slice was extracted. Three attempts were made to bring it under 30.
+
+The first set the transient step of each macro bench on purpose and paced
+read_access only in its measured windows (note 5). function_full in
+low-voltage mode fell from 35 to about 15 minutes alone, but the extracted
+slice took the whole run back to 60 minutes.
+
+The second replaced the staircase of the sense offset bench, 91 steps in
+one 455 ns transient, by a bisection over single-step transients
+(bench/sense_offset.sp, tests/test_sense_offset.py). A run takes 1.2 s
+against 5.1 s, and the 1000 runs of the sign-off take 26 core-minutes
+against 124. On 20 mismatch samples at tt, 1.45 V the offsets agreed with
+the staircase within 0.74 mV (sigma 5.54 against 5.57 mV). At ss_cold they
+lie 1.6 mV higher on average, because each trial is now a first read from
+idle, with the amplifier's tail at 0.98 V instead of the 0.75 V left by a
+read 5 ns earlier. The sigma moved from 5.77 to 5.58 mV (build/so_bisect).
+The second sign-off run of 2026-12-25 took 39 minutes, its spec check
+2128 s.
+
+The third loosened the simulator's tolerances of the macro benches, each
+run alone on the run folders of that sign-off run (build/ci_time). The
+table gives ngspice's analysis time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Kit settings as signed off
+     - trtol=14
+     - reltol=2e-3
+     - method=gear
+   * - function_short, tt, fast mode
+     - 201 s, 64 bits
+     - 143 s, 64 bits
+     - 144 s, 64 bits
+     - 251 s, 64 bits
+   * - read_access, ss_cold, -40 C, 1.71 V
+     - 246 s, 2.836 ns
+     - 238 s, 2.835 ns
+     - 242 s, 2.835 ns
+     - 259 s, 2.834 ns
+   * - function_short, fs_cold, fast mode
+     - 230 s, 64 bits (sign-off run)
+     - 139 s, 43 bits
+     -
+     -
+
+read_access gains nothing, since its paced windows set its time points. With
+trtol=14 the run at fs_cold lost every read of 0 that followed a read of 1:
+the supply and clock rang by up to 50 mV between time points, and the
+latch resolved against a 500 mV split on the data lines. The tolerances stay
+as they were, and no looser setting was run at the other corners.
+
+The spec check holds about 240 core-minutes of simulation (read_access 99,
+function_short 41, function_full 33, sense_offset 26, the cell Monte Carlo
+22, supply and leakage 9), 30 minutes on 8 cores if perfectly packed, before
+setup, the planted faults and the slice's own sign-off. The aim is out of
+reach without a cheaper macro netlist for the timing benches, and ci_time
+stays on signoff/pending with 39 minutes as its best figure.

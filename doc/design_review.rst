@@ -159,7 +159,8 @@ The findings are listed below.
        delay, low-voltage stages gated by mode, a half-size replica. None kept
        every read right below 0.3 mA.
      - supply_current, extracted slice: 0.336 mA, best attempt 0.320 mA
-       (doc/design_notes.rst, note 11). Missed, listed on signoff/pending.
+       (doc/design_notes.rst, note 11), and 0.351 mA in the sign-off run
+       after the fixes of note 12. Missed, listed on signoff/pending.
    * - R8
      - The sign-off took 53 minutes against an aim of 30, set by one
        35-minute function_full run. The print step of ``.tran`` also capped
@@ -172,5 +173,7 @@ The findings are listed below.
      - read_access against a 10 ps reference at ss_cold, -40 C, 1.71 V:
        access, split and decode margin within 0.4%, 201 against 482 s
        (doc/design_notes.rst, note 5). function_full in low-voltage mode 15
-       minutes alone. ``.ci/run`` still took 60 minutes with the slice
-       extracted, listed as ci_time on signoff/pending (README, 2.3).
+       minutes alone. With the slice extracted ``.ci/run`` took 60 minutes,
+       and 39 minutes once the sense offset bench bisected (note 15). Missed
+       after three recorded attempts, listed as ci_time on signoff/pending
+       (README, 2.3).

@@ -42,7 +42,8 @@ kit's own mismatch for that device size.
 ## 2 Results
 
 Every figure below comes from the sign-off run of `.ci/run` on a clean clone
-on 2026-12-25 (`signoff run signoff/bilevel_store.toml` and `signoff run
+made on 2026-12-25 after the fixes of doc/design_notes.rst, note 12
+(`signoff run signoff/bilevel_store.toml` and `signoff run
 signoff/column_slice.toml`, report.json of each), which ran each row at every
 corner of its limits file: tt, ss_cold, ff_hot, sf_hot and fs_cold, with the
 timing rows at both -40 and 85 C. The macro benches (read access, split,
@@ -59,29 +60,27 @@ rows use 200 samples (100 for the sense amplifier) with signoff's fixed seeds.
 | Write trip, mean, 1.45 V | at least 100 mV | 430.8 mV | fs_cold | write_trip, schematic |
 | Write trip, sigma, 1.45 V | at most 337 mV | 26.9 mV | ss_cold | write_trip, schematic |
 | SNM budget, sigma of the SNM (stretch) | reported | 12.0 to 13.3 mV | all corners | snm_budget, schematic |
-| Read access, fast mode | at most 4 ns | 2.904 ns | ss_cold, -40 C, 1.71 V | read_access, extracted slice |
-| Read access, low-voltage mode | at most 9 ns | no figure at sf_hot, -40 C (see below) | | read_access, extracted slice |
-| Bitline split at sae, 1.45 V | at least 90 mV | no figure at sf_hot, -40 C | | read_access, extracted slice |
-| Decode margin, fast mode (project row) | at least 0.1 ns | 0.216 ns | ff_hot, -40 C | read_access, extracted slice |
-| Decode margin, low-voltage mode (project row) | at least 0.1 ns | no figure at sf_hot, -40 C | | read_access, extracted slice |
-| Sense offset sigma | at most 15 mV | 5.90 mV | tt, 1.45 V | sense_offset, schematic |
-| Supply current, 100 MHz, 1.8 V | at most 0.3 mA | 0.336 mA, missed | tt | supply_current, extracted slice |
+| Read access, fast mode | at most 4 ns | 2.836 ns | ss_cold, -40 C, 1.71 V | read_access, extracted slice |
+| Read access, low-voltage mode | at most 9 ns | 5.944 ns | ss_cold, -40 C, 1.45 V | read_access, extracted slice |
+| Bitline split at sae, 1.45 V | at least 90 mV | 999.8 mV | fs_cold, 85 C | read_access, extracted slice |
+| Decode margin, fast mode (project row) | at least 0.1 ns | 0.215 ns | ff_hot, -40 C | read_access, extracted slice |
+| Decode margin, low-voltage mode (project row) | at least 0.1 ns | 0.300 ns | ff_hot, -40 C | read_access, extracted slice |
+| Sense offset sigma | at most 15 mV | 5.83 mV | fs_cold, 1.45 V | sense_offset, schematic |
+| Supply current, 100 MHz, 1.8 V | at most 0.3 mA | 0.351 mA, missed | tt | supply_current, extracted slice |
 | Array standby leakage, 1.89 V, 85 C (stretch) | at most 1 uA | 0.029 uA | ff_hot | standby_leakage, extracted slice |
 | Checkerboard and inverse, 32 words | 512 bits | 512 bits | tt, both modes | function_full, extracted slice |
-| Words 0, 1, 30, 31, fast mode | 64 bits | 44 bits, missed | fs_cold (ss_cold 52) | function_short, extracted slice |
+| Words 0, 1, 30, 31, fast mode | 64 bits | 64 bits | every corner | function_short, extracted slice |
 | Words 0, 1, 30, 31, low-voltage mode | 64 bits | 64 bits | every corner | function_short, extracted slice |
-| Reset during a read keeps words 0 and 1 (project rows) | 16 bits | fast mode 8 bits at fs_cold, missed; low-voltage mode 16 | | function_short, extracted slice |
-| dout holds through writes and idle cycles (project rows) | 40 bits | fast mode 0 bits at fs_cold, missed; low-voltage mode 40 | | function_short, extracted slice |
+| Reset during a read keeps words 0 and 1 (project rows) | 16 bits | 16 bits | every corner, both modes | function_short, extracted slice |
+| dout holds through writes and idle cycles (project rows) | 40 bits | 40 bits | every corner, both modes | function_short, extracted slice |
 | Slice read, rows 0 and 15, 1.45 V, -40 and 85 C | 4 bits | 4 bits | every corner | slice_read, extracted slice |
-| Slice area (stretch) | reported | 824.1 um2 | | column_slice layout |
+| Slice area (stretch) | reported | 895.5 um2 | | column_slice layout |
 
-Reads of 1 from the drawn column that follow a read of the neighbouring column
-are lost in fast mode at -40 C on the slow-NMOS corners, and in low-voltage
-mode read_access found no rising dout at sf_hot, -40 C. The cause is not yet
-found (doc/design_notes.rst, note 12), and these rows are on signoff/pending,
-as is the supply current, missed after three recorded attempts (note 11).
-Before the slice was drawn, with estimated wire loads on the schematic, the
-same rows passed at every corner.
+Every row is met except the supply current, which rose from 0.336 to
+0.351 mA with the two fixes of doc/design_notes.rst, note 12, and stays on
+signoff/pending, missed after three recorded attempts (note 11). Note 12
+describes the reads of 1 that an earlier drawing of the slice lost in fast
+mode at -40 C, and the replica edge that was missing at sf_hot, -40 C, 1.45 V.
 
 ### 2.1 The column slice
 
@@ -89,10 +88,12 @@ The slice (column_slice: 16 cells, precharge, one mux leg, the write driver
 and the sense amplifier that it shares with its neighbour) is drawn by
 layout/column_slice.tcl with Magic's sky130 device generators. It has zero
 DRC errors in Magic's rules and the kit's KLayout deck, and its 129 devices
-and 27 ports match the schematic in LVS. Its area is 824.1 um2 (6.81 um wide),
-or 51.5 um2 for each of its 16 bits, of which the bitcell itself takes
-14.9 um2 (5.1 by 2.92 um). Extraction gives 217.3 fF of wiring, with 20.6 and
-20.2 fF on bl and blb and 10.3 and 9.2 fF on dl and dlb. doc/column_slice_layout.png
+and 27 ports match the schematic in LVS. Its area is 895.5 um2 (7.40 um wide),
+or 56.0 um2 for each of its 16 bits, of which the bitcell itself takes
+14.9 um2 (5.1 by 2.92 um). Extraction gives 226.9 fF of wiring, with 20.6 and
+20.2 fF on bl and blb, 10.3 and 9.5 fF on dl and dlb, and 19.1 and 18.6 fF on
+the two sense nodes, whose risers are drawn as a mirror pair between vss
+shields. doc/column_slice_layout.png
 (`make plots-layout`) shows it.
 
 ### 2.2 Read SNM budget beside the Monte Carlo
@@ -120,27 +121,26 @@ per-lobe mean minus 4 sigma.
 
 ### 2.3 Time and memory of the sign-off run
 
-`.ci/run` took 60 minutes on 8 cores against an aim of 30, and is listed on
-signoff/pending. The spec check of the macro took 3193 s, its planted fault
-234 s, and the whole column_slice configuration about 2.5 minutes (spec
-124 s, DRC 12 s, LVS 1 s). The rows run in the locked order of the limits
-file, so function_full, the longest single run, starts only after the Monte
-Carlo and sense offset runs. The table gives each bench's runs, the sum of
-ngspice's own analysis time (or the run folder's times where a deck prints no
-rusage), the longest run and the peak memory that ngspice reported
-(`rusage space`).
+`.ci/run` took 39 minutes on 8 cores against an aim of 30, and is listed on
+signoff/pending after three recorded attempts (doc/design_notes.rst, note
+15). The spec check of the macro took 2128 s, its planted fault 111 s, and
+the column_slice configuration about 1.5 minutes (spec 70 s, DRC 9 s, LVS
+1 s). The rows run in the locked order of the limits file, so function_full,
+the longest single run, starts only after the Monte Carlo, read access and
+sense offset runs. The table below gives each bench's runs, the sum of the
+times of its run folders, the longest run and the peak memory that ngspice
+reported (`rusage space`).
 
 | Bench | Runs | Core-minutes | Longest run (s) | Peak memory (MB) |
 |---|---|---|---|---|
-| read_snm | 1000 | 9.1 | 1 | not printed (cell deck) |
-| write_trip | 1000 | 14.2 | 1 | not printed (cell deck) |
-| sense_offset | 1000 | 123.7 | 13 | about 60 (ps) |
-| read_access | 20 | 109.0 | 402 | 2211 |
-| function_short | 10 | 41.8 | 306 | 2210 |
-| function_full | 2 | 35.9 | 1140 | 2211 |
-| supply_current | 1 | 7.7 | 461 | 2210 |
-| standby_leakage | 1 | 1.8 | 105 | 1598 |
-| slice_read | 10 | about 5 | about 30 | about 290 |
+| read_snm | 1000 | 10.7 | 1 | not printed (cell deck) |
+| write_trip | 1000 | 11.2 | 1 | not printed (cell deck) |
+| sense_offset | 1000 | 26.1 | 3 | about 62 (time -v, run alone) |
+| read_access | 20 | 99.2 | 339 | 2217 |
+| function_short | 10 | 40.9 | 282 | 2217 |
+| function_full | 2 | 32.9 | 1002 | 2217 |
+| supply_current | 1 | 7.2 | 434 | 2216 |
+| standby_leakage | 1 | 1.6 | 99 | 1598 |
 
 Each whole-macro run holds 2.2 GB, so `make` runs at most
 (MemAvailable - 2 GB) / 2.4 GB of them at once, and never more than the
@@ -154,9 +154,11 @@ The crossings (`make crossings`) and the whole-macro mismatch run (`make
 mismatch`) run outside CI, and their results are in doc/design_notes.rst,
 notes 13 and 14. Every cell, sense amplifier and slice row was met at every
 crossing. The macro lost reads in fast mode at -40 C there too (ff, 1.89 V,
-60 of 64 bits, and sf, 56), as in the sign-off run. Under mismatch, 10
+60 of 64 bits, and sf, 56), the failure of note 12. After its fixes both
+crossings read 64 of 64 bits, and read_access at sf, -40 C, 1.45 V gave
+5.336 ns. The other macro crossings were not run again. Under mismatch, 10
 samples of function_short in low-voltage mode at ss_cold, 1.45 V, read every
-bit right.
+bit right, before the fixes of note 12.
 
 ## 3 Tools and set-up
 
