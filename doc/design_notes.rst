@@ -378,6 +378,11 @@ unmeasured. The time from the clock edge to dout crossing vdd/2 in the first
 read of word 1, read from each sample's waveform table, ran from 6.229 to
 6.573 ns against 6.273 ns nominal, so the samples did differ.
 
+After the fixes of note 12 the run was made again (build/mismatch). Every
+sample again read 64, 16 and 40 bits. The time from the clock edge to dout0
+crossing vdd/2 in the first read of word 1 ran from 5.806 to 6.099 ns
+against 5.807 ns nominal.
+
 15 Sign-off time above its aim of 30 minutes
 --------------------------------------------
 

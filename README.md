@@ -158,7 +158,7 @@ crossing. The macro lost reads in fast mode at -40 C there too (ff, 1.89 V,
 crossings read 64 of 64 bits, and read_access at sf, -40 C, 1.45 V gave
 5.336 ns. The other macro crossings were not run again. Under mismatch, 10
 samples of function_short in low-voltage mode at ss_cold, 1.45 V, read every
-bit right, before the fixes of note 12.
+bit right, both before and after the fixes of note 12.
 
 ## 3 Tools and set-up
 
