@@ -480,7 +480,8 @@ proc periphery {top} {
         if {[llength $keys] < 2} continue
         set ys [lmap key $keys {set track_y($key)}]
         set span [list [tcl::mathfunc::max {*}$ys] [tcl::mathfunc::min {*}$ys] $keys]
-        if {[lsearch -exact $sense_block $net] >= 0 && $net ne "vss"} {
+        # a shield net appears twice in the block, a sense node once
+        if {[llength [lsearch -all -exact $sense_block $net]] == 1} {
             lappend block_keys $net $span
         } else {
             lappend spans [concat $span [list [list $net]]]
@@ -498,9 +499,9 @@ proc periphery {top} {
         while 1 {
             set free 1
             for {set c $column} {$c < $column + $width} {incr c} {
-                if {$c < [llength $column_floor] && [lindex $column_floor $c] >= $high + 0.64 - 1e-6} continue
-                if {$c >= [llength $column_floor]} continue
-                set free 0
+                if {$c < [llength $column_floor] && [lindex $column_floor $c] < $high + 0.64 - 1e-6} {
+                    set free 0
+                }
             }
             if {$free} break
             incr column
