@@ -236,7 +236,8 @@ capacitors made equal in a copy of the extracted netlist, the same run read
 word 1 right (build/n12/fs_fast/spec/function_short/probe2). Fix: the layout
 script now places the two sense risers side by side between two vss shields
 tied to every vss track that they cross, a mirror pair
-(layout/column_slice.tcl). The extracted totals are now 19.08 and 18.60 fF,
+(layout/column_slice.tcl). In the extracted layout (``signoff extract
+signoff/column_slice.toml column_slice``) the totals are now 19.08 and 18.60 fF,
 sae 0.32 and 0.31 fF, vdd 1.75 and 1.23 fF, and the two nodes couple 7.15 fF
 to each other. DRC and LVS stay clean. The slice grew from 6.81 to 7.40 um
 wide, 824.1 to 895.5 um2.

@@ -90,7 +90,9 @@ layout/column_slice.tcl with Magic's sky130 device generators. It has zero
 DRC errors in Magic's rules and the kit's KLayout deck, and its 129 devices
 and 27 ports match the schematic in LVS. Its area is 895.5 um2 (7.40 um wide),
 or 56.0 um2 for each of its 16 bits, of which the bitcell itself takes
-14.9 um2 (5.1 by 2.92 um). Extraction gives 226.9 fF of wiring, with 20.6 and
+14.9 um2 (5.1 by 2.92 um). Capacitance extraction of the drawn layout
+(`signoff extract signoff/column_slice.toml column_slice`, summed over the
+capacitors of build/extracted/column_slice.spice) gives 226.9 fF of wiring, with 20.6 and
 20.2 fF on bl and blb, 10.3 and 9.5 fF on dl and dlb, and 19.1 and 18.6 fF on
 the two sense nodes, whose risers are drawn as a mirror pair between vss
 shields. doc/column_slice_layout.png
