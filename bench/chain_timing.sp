@@ -1,0 +1,179 @@
+chain_timing: line edges of the timing chain, one read and one write
+* -----------------------------------------------------------------------------
+* chain_timing.sp  Timing chain into its line loads, read then write
+* -----------------------------------------------------------------------------
+* Run by measure/chain.py through model/decks.py, which supplies per, the
+* corner's vdd and mode, and the slices' extracted wire on sae, pre_n and
+* wd_en. The inputs come from buf_2 cells, the routed controller's port
+* buffers.
+
+.param tedge=100p
+.param t_start=2n
+.param tstop={t_start+1.7*per}
+
+* -----------------------------------------------------------------------------
+* Supplies
+* -----------------------------------------------------------------------------
+
+Vdd    vdd    0 {vdd}
+Vbench vbench 0 {vdd}
+
+* -----------------------------------------------------------------------------
+* Sources
+* -----------------------------------------------------------------------------
+
+* access phases in both cycles, sense_on in the read, write_on in the write
+Vs_phase s_phase 0 PULSE(0 {vdd} {t_start}     {tedge} {tedge} {per/2-tedge} {per} 2)
+Vs_sense s_sense 0 PULSE(0 {vdd} {t_start}     {tedge} {tedge} {per/2-tedge} {4*per} 1)
+Vs_write s_write 0 PULSE(0 {vdd} {t_start+per} {tedge} {tedge} {per/2-tedge} {4*per} 1)
+Vs_low   s_low   0 0
+Vs_mode  s_mode  0 {mode*vdd}
+
+* -----------------------------------------------------------------------------
+* Input drivers
+* -----------------------------------------------------------------------------
+
+Xd_launch   s_phase 0 0 vbench vbench launch   sky130_fd_sc_hd__buf_2
+Xd_pre_off  s_phase 0 0 vbench vbench pre_off  sky130_fd_sc_hd__buf_2
+Xd_wl_on    s_phase 0 0 vbench vbench wl_on    sky130_fd_sc_hd__buf_2
+Xd_sense_on s_sense 0 0 vbench vbench sense_on sky130_fd_sc_hd__buf_2
+Xd_write_on s_write 0 0 vbench vbench write_on sky130_fd_sc_hd__buf_2
+Xd_mode     s_mode  0 0 vbench vbench mode     sky130_fd_sc_hd__buf_2
+Xd_row      s_low   0 0 vbench vbench row      sky130_fd_sc_hd__buf_2
+
+* -----------------------------------------------------------------------------
+* Timing chain
+* -----------------------------------------------------------------------------
+
+Xtiming launch pre_off wl_on sense_on write_on mode pre_n wl_en wd_en sae vdd 0 timing_chain
+
+* wires from the controller, as in the macro top
+CWPOFF pre_off  0 3f
+CWWLON wl_on    0 3f
+CWSON  sense_on 0 3f
+CWWON  write_on 0 3f
+
+* -----------------------------------------------------------------------------
+* wl_en load: decoder and wordline drivers, row 0 selected
+* -----------------------------------------------------------------------------
+
+* The decoder holds the wire of wl_en, which never enters a slice.
+Xdecode row row row row wl_en row_n0 row_n1 row_n2 row_n3 row_n4 row_n5 row_n6 row_n7
++ row_n8 row_n9 row_n10 row_n11 row_n12 row_n13 row_n14 row_n15 vdd 0 row_decoder
+Xwl0  row_n0  wl0  vdd 0 wordline_driver
+Xwl1  row_n1  wl1  vdd 0 wordline_driver
+Xwl2  row_n2  wl2  vdd 0 wordline_driver
+Xwl3  row_n3  wl3  vdd 0 wordline_driver
+Xwl4  row_n4  wl4  vdd 0 wordline_driver
+Xwl5  row_n5  wl5  vdd 0 wordline_driver
+Xwl6  row_n6  wl6  vdd 0 wordline_driver
+Xwl7  row_n7  wl7  vdd 0 wordline_driver
+Xwl8  row_n8  wl8  vdd 0 wordline_driver
+Xwl9  row_n9  wl9  vdd 0 wordline_driver
+Xwl10 row_n10 wl10 vdd 0 wordline_driver
+Xwl11 row_n11 wl11 vdd 0 wordline_driver
+Xwl12 row_n12 wl12 vdd 0 wordline_driver
+Xwl13 row_n13 wl13 vdd 0 wordline_driver
+Xwl14 row_n14 wl14 vdd 0 wordline_driver
+Xwl15 row_n15 wl15 vdd 0 wordline_driver
+
+* -----------------------------------------------------------------------------
+* sae load: eight sense amplifiers on precharged data lines
+* -----------------------------------------------------------------------------
+
+Xsense0 vdd vdd sae dout0 vdd 0 sense_amp
+Xsense1 vdd vdd sae dout1 vdd 0 sense_amp
+Xsense2 vdd vdd sae dout2 vdd 0 sense_amp
+Xsense3 vdd vdd sae dout3 vdd 0 sense_amp
+Xsense4 vdd vdd sae dout4 vdd 0 sense_amp
+Xsense5 vdd vdd sae dout5 vdd 0 sense_amp
+Xsense6 vdd vdd sae dout6 vdd 0 sense_amp
+Xsense7 vdd vdd sae dout7 vdd 0 sense_amp
+
+* -----------------------------------------------------------------------------
+* pre_n load: precharge of 16 columns
+* -----------------------------------------------------------------------------
+
+Xpre0  vdd vdd pre_n vdd precharge
+Xpre1  vdd vdd pre_n vdd precharge
+Xpre2  vdd vdd pre_n vdd precharge
+Xpre3  vdd vdd pre_n vdd precharge
+Xpre4  vdd vdd pre_n vdd precharge
+Xpre5  vdd vdd pre_n vdd precharge
+Xpre6  vdd vdd pre_n vdd precharge
+Xpre7  vdd vdd pre_n vdd precharge
+Xpre8  vdd vdd pre_n vdd precharge
+Xpre9  vdd vdd pre_n vdd precharge
+Xpre10 vdd vdd pre_n vdd precharge
+Xpre11 vdd vdd pre_n vdd precharge
+Xpre12 vdd vdd pre_n vdd precharge
+Xpre13 vdd vdd pre_n vdd precharge
+Xpre14 vdd vdd pre_n vdd precharge
+Xpre15 vdd vdd pre_n vdd precharge
+
+* -----------------------------------------------------------------------------
+* wd_en load: eight write drivers
+* -----------------------------------------------------------------------------
+
+Xwrite0 row wd_en vdd vdd vdd 0 write_driver
+Xwrite1 row wd_en vdd vdd vdd 0 write_driver
+Xwrite2 row wd_en vdd vdd vdd 0 write_driver
+Xwrite3 row wd_en vdd vdd vdd 0 write_driver
+Xwrite4 row wd_en vdd vdd vdd 0 write_driver
+Xwrite5 row wd_en vdd vdd vdd 0 write_driver
+Xwrite6 row wd_en vdd vdd vdd 0 write_driver
+Xwrite7 row wd_en vdd vdd vdd 0 write_driver
+
+* -----------------------------------------------------------------------------
+* Line wire
+* -----------------------------------------------------------------------------
+
+* The slices' share comes from their extraction. The eight schematic columns
+* add 1 fF each on pre_n (circuit/column.spice), and the macro top 5 fF on
+* each line.
+CWSAE  sae   0 {8*c_sae_wire+5f}
+CWPRE  pre_n 0 {8*c_pre_wire+8f+5f}
+CWWDEN wd_en 0 {8*c_wd_wire+5f}
+
+* -----------------------------------------------------------------------------
+* Time step
+* -----------------------------------------------------------------------------
+
+* Breakpoints every 0.004 periods over 30% of a period from each rising
+* phase edge and 10% from each falling one. Against a 2 ps step cap over the
+* whole run (build/chain/step_study, slice extracted), the wl_en rise moved by
+* 1.1 ps or less and the other figures by 6 ps or less, at ss_cold, -40 C,
+* 1.45 V and ff_hot, 85 C, 1.71 V, and the run took 5 s against 99 s.
+.param pace_step={0.004*per}
+.param rise_count={floor(0.3*per/(4*pace_step))}  fall_count={floor(0.1*per/(4*pace_step))}
+Vpace1 pace1 0     PULSE(0 1m {t_start-0.1n}         {pace_step} {pace_step} {pace_step} {4*pace_step} {rise_count})
+Vpace2 pace2 pace1 PULSE(0 1m {t_start+per/2-0.1n}   {pace_step} {pace_step} {pace_step} {4*pace_step} {fall_count})
+Vpace3 pace3 pace2 PULSE(0 1m {t_start+per-0.1n}     {pace_step} {pace_step} {pace_step} {4*pace_step} {rise_count})
+Vpace4 pace  pace3 PULSE(0 1m {t_start+1.5*per-0.1n} {pace_step} {pace_step} {pace_step} {4*pace_step} {fall_count})
+Rpace  pace  0     1k
+
+* -----------------------------------------------------------------------------
+* Run
+* -----------------------------------------------------------------------------
+
+.option bypass=1 klu
+.tran 1n {tstop}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vdd) v(launch) v(pre_off) v(sense_on) v(write_on) v(wl_en) v(sae) v(pre_n) v(wd_en)
+run
+rusage all
+let vdd = v(vdd)
+let launch = v(launch)
+let pre_off = v(pre_off)
+let sense_on = v(sense_on)
+let write_on = v(write_on)
+let wl_en = v(wl_en)
+let sae = v(sae)
+let pre_n = v(pre_n)
+let wd_en = v(wd_en)
+wrdata chain.txt vdd launch pre_off sense_on write_on wl_en sae pre_n wd_en
+.endc
+.end
