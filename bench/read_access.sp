@@ -21,18 +21,20 @@ read_access: clock to valid data, bitline split and decode margin
 + v(xdut.wl0) v(xdut.wl15)
 
 * The print step caps ngspice's own step, so a coarse one keeps the idle
-* phases cheap. The pace source in the stimulus forces 0.002-period steps
-* where edges are measured: the first fifth of every access, for the decode
-* margin, and most of the high phase of the two counted reads. Against a
-* 10 ps reference at ss_cold, -40 C, 1.71 V, access, split and decode margin
-* moved by 0.1, 0.2 and 0.4%, and the run took 201 s against 482 s.
+* phases cheap. The pace sources in the stimulus force fine steps where
+* edges are measured: the first fifth of every access, for the decode
+* margin, and the two counted reads on to 0.4 of the period. Against a 10 ps
+* reference at ss_cold, -40 C, with the slice extracted, access, split and
+* decode margin read 0.32, 0.06 and 0.44% high at 1.71 V, and 0.22% high,
+* 0.14% low and 0.26% high at 1.45 V. The fast run took 2230 time points and
+* 110 s against 12693 and 561 s.
 .tran 1n {tstop}
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-rusage time space
+rusage all
 let vdd = v(vdd)
 let clk = v(clk)
 let dout0 = v(dout0)

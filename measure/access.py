@@ -14,8 +14,6 @@ share is taken of the replica's delay, from clk to the replica's end.
 import argparse
 import sys
 
-import numpy as np
-
 from . import sequence, waves
 
 LINES = [f"pa{i}" for i in range(4)] + [f"pb{i}" for i in range(4)] + ["sel", "sel_n"]
@@ -26,12 +24,20 @@ def data_line_names(bit):
 
 
 def access_times(columns, edge, stop, previous, expect, vdd):
-    """Settling time of each dout bit after edge, split by direction."""
+    """Settling time of each dout bit after edge, split by direction.
+
+    Every bit must still hold the read before at edge, so that a bit whose
+    earlier read failed is never timed as one that had nothing to do.
+    """
     time, rising, falling = columns["time"], [], []
     for bit in range(sequence.BITS):
         old, new = (previous >> bit) & 1, (expect >> bit) & 1
         if old == new:
             raise waves.WaveError(f"dout{bit} does not change on the read at {edge:.4g} s")
+        held = waves.value_at(time, columns[f"dout{bit}"], edge)
+        if abs(held - vdd * old) > 0.1 * vdd:
+            raise waves.WaveError(f"dout{bit} is at {held:.3g} V at the read at {edge:.4g} s, "
+                                  f"not the {previous:02x} read before it")
         settled = waves.settled_at(time, columns[f"dout{bit}"], edge, stop, bool(new), vdd)
         (rising if new else falling).append(settled - edge)
     return rising, falling
@@ -61,11 +67,7 @@ def decode_margin(columns, edge, stop, vdd):
 
 def judge(columns, cycles):
     time = columns["time"]
-    vdd = float(np.max(columns["vdd"]))
-    edges = waves.clock_edges(time, columns["clk"], vdd)
-    if len(edges) != len(cycles):
-        raise waves.WaveError(f"{len(edges)} rising clock edges for {len(cycles)} cycles")
-    period = float(np.median(np.diff(edges)))
+    vdd, edges, period = waves.cycle_edges(columns, len(cycles))
     rising, falling, splits, margins, shares = [], [], [], [], []
     previous = None
     for edge, cycle in zip(edges, cycles):

@@ -11,8 +11,6 @@ Precharge must stay off until wl_en has fallen in every access.
 import argparse
 import sys
 
-import numpy as np
-
 from . import sequence, waves
 
 SAMPLE = 0.95
@@ -25,11 +23,7 @@ def correct(value, bit, vdd):
 
 def judge(columns, cycles):
     time = columns["time"]
-    vdd = float(np.max(columns["vdd"]))
-    edges = waves.clock_edges(time, columns["clk"], vdd)
-    if len(edges) != len(cycles):
-        raise waves.WaveError(f"{len(edges)} rising clock edges for {len(cycles)} cycles")
-    period = float(np.median(np.diff(edges)))
+    vdd, edges, period = waves.cycle_edges(columns, len(cycles))
     figures = {"hold_bits_correct": 0}
     figures.update({cycle.counted: 0 for cycle in cycles if cycle.counted})
     last_read = None

@@ -40,8 +40,8 @@ def checkerboard(word, inverse=False):
     return 0xFF if value else 0x00
 
 
-def reset_cycles():
-    return [Cycle("reset", rst_n=0) for _ in range(RESET_CYCLES)]
+def reset_cycles(count=RESET_CYCLES):
+    return [Cycle("reset", rst_n=0) for _ in range(count)]
 
 
 def write(word, data):
@@ -105,10 +105,29 @@ def read_access():
     slice, the drawn one. The second and third reads change every dout bit,
     upward and then downward. The write of word 30 between them switches the
     column select both ways, so the decode margin covers the select lines.
+    One reset cycle serves, because the supplies are up 4 ns into it, its
+    rising edge clears the launch toggle and its falling edge copies it.
+    Each access keeps the parity that it had after three reset cycles, and
+    with it the launch path that it takes.
     """
-    cycles = reset_cycles()
+    cycles = reset_cycles(1)
     cycles += [write(1, 0x00), write(30, 0x5A), write(31, 0xFF)]
     cycles += [read(1, 0x00, counted=""), read(31, 0xFF, counted="access"), read(1, 0x00, counted="access")]
+    return cycles
+
+
+def model_read():
+    """read_access's falling read alone, for the model bench.
+
+    Word 1 is read straight after word 31, so that every dout bit falls and
+    every row bit changes, as in read_access. The read is an even access
+    after reset in both (the fourth here, the sixth there), so launch takes
+    the same path through the toggle registers. One reset cycle serves, as
+    in read_access.
+    """
+    cycles = reset_cycles(1)
+    cycles += [write(1, 0x00), write(31, 0xFF)]
+    cycles += [read(31, 0xFF, counted=""), read(1, 0x00, counted="access")]
     return cycles
 
 
@@ -126,6 +145,7 @@ SEQUENCES = {
     "function_full": function_full,
     "function_short": function_short,
     "read_access": read_access,
+    "model_read": model_read,
     "supply_current": supply_current,
 }
 

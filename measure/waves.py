@@ -98,7 +98,28 @@ def settled_at(time, values, start, stop, final_high, vdd, band=0.1):
 
 
 def clock_edges(time, clock, vdd):
-    return crossings(time, clock, vdd / 2, rising=True)
+    """Rising crossings of vdd/2 that go on to 90% of vdd before falling back.
+
+    While the supplies ramp, the bench's clock buffer follows them part of
+    the way and can touch vdd/2 without being a clock edge.
+    """
+    falls = crossings(time, clock, vdd / 2, rising=False)
+    tops = crossings(time, clock, 0.9 * vdd, rising=True)
+    edges = []
+    for rise in crossings(time, clock, vdd / 2, rising=True):
+        fall = next((when for when in falls if when > rise), time[-1])
+        if np.any((tops > rise) & (tops <= fall)):
+            edges.append(rise)
+    return np.array(edges)
+
+
+def cycle_edges(columns, count):
+    """Supply, rising clock edges and median period of a run of count cycles."""
+    vdd = float(np.max(columns["vdd"]))
+    edges = clock_edges(columns["time"], columns["clk"], vdd)
+    if len(edges) != count:
+        raise WaveError(f"{len(edges)} rising clock edges for {count} cycles")
+    return vdd, edges, float(np.median(np.diff(edges)))
 
 
 def precharge_wait(time, wl_en, pre_n, vdd):

@@ -23,7 +23,9 @@ BLOCKS = ROOT / "model" / "blocks"
 MODEL = ROOT / "model" / "bilevel_store_model.sv"
 TESTBENCH = ROOT / "model" / "read_access_tb.sv"
 CONTROLLER = ROOT / "rtl" / "control.sv"
-MACRO_DECK = ROOT / "bench" / "read_access.sp"
+MACRO_DECK = BLOCKS / "macro.sp"
+# read_access's falling read alone, the slower direction at ss_cold in both modes
+SEQUENCE = "model_read"
 CONTROL_NETLIST = ROOT / "build" / "control.spice"
 KIT_VERILOG = ("libs.ref/sky130_fd_sc_hd/verilog/primitives.v",
                "libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v")
@@ -98,13 +100,31 @@ def block(corner, name, table, parameters, deck=None):
     return corner.folder / name / table
 
 
-def characterise(corner):
-    """Fitted parameters of the model at this corner, and the sense points."""
-    wires = decks.wire_capacitance(corner.netlist.read_text(), SLICE, WIRES.values())
-    loads = {name: wires[net] for name, net in WIRES.items()}
+def slice_loads(netlist, wires):
+    """Deck parameter of each net in wires: the drawn slice's capacitance on it."""
+    found = decks.wire_capacitance(Path(netlist).read_text(), SLICE, wires.values())
+    loads = {name: found[net] for name, net in wires.items()}
     for name, value in loads.items():
         if not value > 0:
-            raise ModelError(f"the slice's extraction holds no capacitance on {WIRES[name]}")
+            raise ModelError(f"the slice's extraction holds no capacitance on {wires[name]}")
+    return loads
+
+
+def check_port_buffers():
+    """The chain decks drive launch and the phases with PORT_BUFFER, so the
+    routed controller must still drive them with it."""
+    if not CONTROL_NETLIST.is_file():
+        raise ModelError(f"{CONTROL_NETLIST}: no such file")
+    drivers = decks.driving_cells(CONTROL_NETLIST.read_text(), "control", PHASES)
+    unlike = sorted(net for net, model in drivers.items() if model != PORT_BUFFER)
+    if unlike:
+        raise ModelError(f"the controller drives {', '.join(unlike)} with other cells "
+                         f"than the chain decks' {PORT_BUFFER}")
+
+
+def characterise(corner):
+    """Fitted parameters of the model at this corner, and the sense points."""
+    loads = slice_loads(corner.netlist, WIRES)
     window = 0.45 * corner.period
     found = {"vdd": corner.vdd, "v_split_ref": SPLIT_REFERENCE}
 
@@ -113,13 +133,7 @@ def characterise(corner):
     found.update(fit.controller_delays(columns, 2, window))
 
     # timing chain, both sense chains
-    if not CONTROL_NETLIST.is_file():
-        raise ModelError(f"{CONTROL_NETLIST}: no such file")
-    drivers = decks.driving_cells(CONTROL_NETLIST.read_text(), "control", PHASES)
-    unlike = sorted(net for net, model in drivers.items() if model != PORT_BUFFER)
-    if unlike:
-        raise ModelError(f"the controller drives {', '.join(unlike)} with other cells "
-                         f"than the timing deck's {PORT_BUFFER}")
+    check_port_buffers()
     for mode, key in ((0, "t_sense_fast"), (1, "t_sense_low")):
         table = block(corner, f"timing_mode{mode}", "timing.txt", {**loads, "chain_mode": mode}, "timing")
         columns = waves.load(table)
@@ -250,11 +264,12 @@ def model_access(edges, changes, cycles, period_ns):
 
 
 def run_model(folder, found, mode, kit):
-    """Model access in ns for read_access clocked as the macro in mode, and
-    the model's splits at sae. kit is the PDK folder with the cells' Verilog."""
+    """Model access in ns for the macro deck's cycles clocked as the macro in
+    mode, and the model's splits at sae. kit is the PDK folder with the
+    cells' Verilog."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    cycles = sequence.get("read_access")
+    cycles = sequence.get(SEQUENCE)
     (folder / "stimulus.hex").write_text("\n".join(stimulus_lines(cycles)) + "\n")
 
     sources = [TESTBENCH, MODEL, CONTROLLER] + [Path(kit) / path for path in KIT_VERILOG]
@@ -283,12 +298,40 @@ def run_model(folder, found, mode, kit):
 # Macro run
 # -----------------------------------------------------------------------------
 
+def macro_names():
+    names = ["vdd", "clk", "sae"]
+    for bit in range(sequence.BITS):
+        names += [f"dout{bit}", *access.data_line_names(bit)]
+    return names
+
+
+def macro_reads(columns, cycles):
+    """Worst access and least split of the counted reads on the transistors."""
+    time = columns["time"]
+    vdd, edges, period = waves.cycle_edges(columns, len(cycles))
+    accesses, splits, previous = [], [], None
+    for edge, cycle in zip(edges, cycles):
+        if cycle.kind != "read":
+            continue
+        if cycle.counted == "access":
+            if previous is None:
+                raise waves.WaveError("an access read has no read before it")
+            rising, falling = access.access_times(columns, edge, edge + 0.95 * period, previous,
+                                                  cycle.expect, vdd)
+            accesses += rising + falling
+            splits.append(access.split(columns, edge, edge + 0.45 * period, vdd))
+        previous = cycle.expect
+    if not accesses:
+        raise waves.WaveError("the sequence holds no counted access")
+    return {"access_ns": 1e9 * max(accesses), "split_mv": 1e3 * min(splits)}
+
+
 def run_macro(corner):
     text = decks.assemble(MACRO_DECK, corner.header, corner.netlist)
     decks.run(corner.folder, "macro", text, "waves.txt")
-    columns = waves.load(corner.folder / "macro" / "waves.txt", access.needed())
     try:
-        return access.judge(columns, sequence.get("read_access"))
+        columns = waves.load(corner.folder / "macro" / "waves.txt", macro_names())
+        return macro_reads(columns, sequence.get(SEQUENCE))
     except ValueError as error:
         raise ModelError(f"macro: {error}") from None
 

@@ -18,10 +18,25 @@ from measure import sequence  # noqa: E402
 EDGE = "tedge"
 
 # Benches whose edges are measured
-# Fine steps are held from each rising edge of an access for the given share
-# of the period, and for longer in the reads that judge the access time.
-PACED = {"read_access": {"access": 0.2, "counted": 0.45}}
-PACE_STEP = 0.002
+# Every access is paced over its first share of the period ("access"), where
+# the decode margin is taken, and each counted read on to its "counted"
+# share, past the slowest dout. A counted read is paced over the decode window
+# even where the other accesses are not, so that it sees the same steps in
+# every bench.
+PACED = {
+    "read_access": {"access": 0.2, "counted": 0.4},
+    "model_read":  {"access": 0.0, "counted": 0.4},
+}
+DECODE_WINDOW = 0.2
+
+# Breakpoints in the decode window every 40 ps in both modes. Twice that
+# spacing at 1.45 V moved the decode margin by 1.3% against a 10 ps
+# reference. Past the window the sense and output edges scale with the mode,
+# so the spacing there is a share of the period. Each breakpoint cuts
+# ngspice's step to a tenth of the spacing, so the steps are about a quarter
+# of it.
+PACE_DECODE = "40p"
+PACE_READ = "{0.005*per}"
 
 
 def level(bit):
@@ -67,22 +82,27 @@ def signals(cycles):
 
 
 def pace(cycles, spans):
-    """A source whose breakpoints hold ngspice's step to PACE_STEP periods in
-    the measured windows only. It drives only a resistor.
+    """Pulse trains whose breakpoints hold ngspice's step fine in the
+    measured windows only. They drive only a resistor.
     """
-    points = ["0 0"]
+    lines = [f".param pace_decode={PACE_DECODE} pace_read={PACE_READ}"]
+    node = "0"
     for index, cycle in enumerate(cycles):
-        if not cycle.ce:
+        counted = cycle.counted == "access"
+        if not cycle.ce or not (counted or spans["access"]):
             continue
         edge = index + 1
-        span = spans["counted"] if cycle.counted == "access" else spans["access"]
-        steps = round(span / PACE_STEP)
-        points += [f"{{{edge + step * PACE_STEP:.6g}*per}} {step % 2}m" for step in range(steps + 1)]
-        if steps % 2:
-            points.append(f"{{{edge + (steps + 1) * PACE_STEP:.6g}*per}} 0m")
-    lines = ["Vpace pace 0 PWL("]
-    lines += [f"+ {' '.join(points[start:start + 8])}" for start in range(0, len(points), 8)]
-    lines += ["+ )", "Rpace pace 0 1k"]
+        windows = [(edge, "pace_decode", DECODE_WINDOW if counted else spans["access"])]
+        if counted:
+            windows.append((edge + DECODE_WINDOW, "pace_read", spans["counted"] - DECODE_WINDOW))
+        for start, step, span in windows:
+            name = f"pace{len(lines)}"
+            lines.append(f"V{name} {name} {node} PULSE(0 1m {{{start:g}*per}} {{{step}}} {{{step}}} {{{step}}} "
+                         f"{{4*{step}}} {{floor({span:g}*per/(4*{step}))}})")
+            node = name
+    if node == "0":
+        raise ValueError("nothing to pace")
+    lines.append(f"Rpace {node} 0 1k")
     return lines
 
 

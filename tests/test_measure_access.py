@@ -131,6 +131,15 @@ def test_read_without_change_fails():
         access.judge(columns, run)
 
 
+def test_counted_read_after_a_failed_read_fails():
+    columns, run = build()
+    # the read before the rising access left dout high, so that read failed
+    for bit in range(8):
+        columns[f"dout{bit}"] = np.where(columns["time"] < wf.edge(2), wf.VDD, columns[f"dout{bit}"])
+    with pytest.raises(waves.WaveError, match="not the 00 read before it"):
+        access.judge(columns, run)
+
+
 def test_cli_fails_on_garbled_table(tmp_path):
     path = tmp_path / "waves.txt"
     path.write_text("time v(clk)\nnot numbers\n")

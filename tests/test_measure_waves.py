@@ -56,3 +56,19 @@ def test_unsettled_signal_fails():
     time = np.linspace(0, 10, 101)
     with pytest.raises(waves.WaveError):
         waves.settled_at(time, np.full(time.shape, 0.9), 0, 9, True, 1.8)
+
+
+def test_clock_edges_skip_a_glitch_below_ninety_percent():
+    time = np.linspace(0, 30, 3001)
+    clock = np.zeros(time.shape)
+    clock = np.where((time > 2.9) & (time < 3.1), 0.95, clock)   # touches vdd/2 while the supply ramps
+    clock = np.where((time >= 10) & (time < 15), 1.8, clock)
+    clock = np.where((time >= 20) & (time < 25), 1.8, clock)
+    edges = waves.clock_edges(time, clock, 1.8)
+    assert edges == pytest.approx([9.995, 19.995], abs=0.01)
+
+
+def test_clock_that_never_reaches_ninety_percent_has_no_edges():
+    time = np.linspace(0, 30, 3001)
+    clock = np.where((time >= 10) & (time < 15), 1.5, 0.0)
+    assert len(waves.clock_edges(time, clock, 1.8)) == 0

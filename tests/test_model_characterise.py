@@ -2,17 +2,25 @@
 # test_model_characterise.py  Model bench: corner, model run and comparison
 # -----------------------------------------------------------------------------
 
+import importlib.util
 import math
 import os
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from measure import sequence
+from measure import access, sequence, waves
 from model import ModelError
 from model import characterise as bench
+from tests import waveforms as wf
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+
+loader = importlib.util.spec_from_file_location("write_stimulus",
+                                                bench.ROOT / "scripts" / "write_stimulus.py")
+write_stimulus = importlib.util.module_from_spec(loader)
+loader.loader.exec_module(write_stimulus)
 
 # parameters with a known read access: slope 1 V/ns and a split of 0.4 V
 KNOWN = {
@@ -93,41 +101,48 @@ def test_bad_events_fail(text, message):
         bench.model_events(text)
 
 
-def access_events(first, second, value=None):
-    """Edges of read_access and dout settling first and second after the two
-    counted reads; the read before them settles 2 ns after its edge."""
-    cycles = sequence.get("read_access")
+def access_events(delays, value=None, name=bench.SEQUENCE):
+    """Edges of a sequence and dout settling delays[n] after the n-th read."""
+    cycles = sequence.get(name)
     edges = [10.0 * (index + 1) for index in range(len(cycles))]
     changes = []
-    delays = iter((2.0, first, second))
+    delays = iter(delays)
     for edge, cycle in zip(edges, cycles):
         if cycle.kind == "read":
             changes.append((edge + next(delays), value or f"{cycle.expect:02x}"))
     return edges, changes, cycles
 
 
+def test_model_access_is_the_counted_read():
+    edges, changes, cycles = access_events((2.0, 2.5))
+    assert bench.model_access(edges, changes, cycles, 10.0) == pytest.approx(2.5)
+    edges, changes, cycles = access_events((2.9, 2.5))
+    assert bench.model_access(edges, changes, cycles, 10.0) == pytest.approx(2.5)
+
+
 @pytest.mark.parametrize("first, second", [(2.5, 2.0), (2.0, 2.5)])
 def test_model_access_is_the_worse_counted_read(first, second):
-    edges, changes, cycles = access_events(first, second)
+    edges, changes, cycles = access_events((2.0, first, second), name="read_access")
     assert bench.model_access(edges, changes, cycles, 10.0) == pytest.approx(2.5)
 
 
 @pytest.mark.parametrize("value, message", [("x0", "is x0"), ("5a", "5a at")])
 def test_wrong_model_read_fails(value, message):
-    edges, changes, cycles = access_events(2.5, 2.0, value)
+    edges, changes, cycles = access_events((2.0, 2.5), value)
     with pytest.raises(ModelError, match=message):
         bench.model_access(edges, changes, cycles, 10.0)
 
 
 def test_dout_moving_in_a_write_fails():
-    edges, changes, cycles = access_events(2.5, 2.0)
-    changes.append((edges[3] + 2.0, "5a"))
+    edges, changes, cycles = access_events((2.0, 2.5))
+    write = next(index for index, cycle in enumerate(cycles) if cycle.kind == "write")
+    changes.append((edges[write] + 2.0, "5a"))
     with pytest.raises(ModelError, match="write cycle"):
         bench.model_access(edges, sorted(changes), cycles, 10.0)
 
 
 def test_missing_edge_fails():
-    edges, changes, cycles = access_events(2.5, 2.0)
+    edges, changes, cycles = access_events((2.0, 2.5))
     with pytest.raises(ModelError, match="clock edges"):
         bench.model_access(edges[:-1], changes, cycles, 10.0)
 
@@ -155,15 +170,16 @@ def expected_access(sense, base, split, reference=KNOWN["v_split_ref"]):
 def test_model_access_follows_its_equations(tmp_path, mode, sense):
     split = min(1.0 * (KNOWN[sense] - KNOWN["t_wordline"]), KNOWN["vdd"])
     access, splits = bench.run_model(tmp_path, KNOWN, mode, KIT)
-    # the counted read of word 1 falls, the slower direction here
+    reads = sum(cycle.kind == "read" for cycle in sequence.get(bench.SEQUENCE))
     assert access == pytest.approx(expected_access(KNOWN[sense], KNOWN["t_resolve_fall"], split), abs=2e-3)
-    assert [value for _, value in splits] == pytest.approx([split] * 3, abs=1e-4)
+    assert [value for _, value in splits] == pytest.approx([split] * reads, abs=1e-4)
 
 
-def test_model_rising_read_is_the_slower_when_set_so(tmp_path):
-    found = {**KNOWN, "t_resolve_rise": 0.9}
-    access, _ = bench.run_model(tmp_path, found, 0, KIT)
-    assert access == pytest.approx(expected_access(KNOWN["t_sense_fast"], 0.9, 0.4), abs=2e-3)
+# The counted read falls, so only the falling resolution time moves it.
+@pytest.mark.parametrize("name, base", [("t_resolve_rise", 0.7), ("t_resolve_fall", 0.9)])
+def test_model_access_times_the_falling_read(tmp_path, name, base):
+    access, _ = bench.run_model(tmp_path, {**KNOWN, name: 0.9}, 0, KIT)
+    assert access == pytest.approx(expected_access(KNOWN["t_sense_fast"], base, 0.4), abs=2e-3)
 
 
 def test_model_takes_its_reference_split(tmp_path):
@@ -180,3 +196,120 @@ def test_model_with_no_split_reads_unknown(tmp_path):
 def test_model_without_kit_fails(tmp_path):
     with pytest.raises(ModelError, match="no such file"):
         bench.run_model(tmp_path, KNOWN, 0, tmp_path / "nokit")
+
+
+# -----------------------------------------------------------------------------
+# Macro deck and its reads
+# -----------------------------------------------------------------------------
+
+def test_sequence_is_the_falling_read_of_read_access():
+    cycles = sequence.get(bench.SEQUENCE)
+    reads = [cycle for cycle in cycles if cycle.kind == "read"]
+    counted = [cycle for cycle in reads if cycle.counted == "access"]
+    assert [(cycle.address, cycle.expect) for cycle in counted] == [(1, 0x00)]
+    assert (reads[-2].address, reads[-2].expect) == (31, 0xFF)
+    assert cycles[-1] is counted[0] and cycles[-2] is reads[-2]
+    # an even access after reset, as the falling read of read_access
+    reference = sequence.get("read_access")
+    assert sum(cycle.ce for cycle in cycles) % 2 == sum(cycle.ce for cycle in reference) % 2 == 0
+
+
+def test_macro_deck_runs_the_sequence_of_the_model():
+    deck = bench.MACRO_DECK.read_text()
+    assert f".include ../../bench/stimulus/{bench.SEQUENCE}.spice" in deck.splitlines()
+    stimulus = bench.ROOT / "bench" / "stimulus" / f"{bench.SEQUENCE}.spice"
+    assert stimulus.read_text() == write_stimulus.deck_text(bench.SEQUENCE)
+
+
+def test_macro_deck_saves_what_its_reads_need():
+    deck = bench.MACRO_DECK.read_text()
+    written = deck.split("wrdata waves.txt", 1)[1].split(".endc", 1)[0].replace("+", " ").split()
+    assert set(bench.macro_names()) <= set(written)
+
+
+def macro_table(cycles, delays, split=0.1, stuck=None):
+    """dout takes each read's word delays[n] ns after the n-th read's edge,
+    except bit stuck, which never moves. sae crosses vdd/2 1.5 ns after each
+    read's edge, when one data line of every bit has fallen by split volts
+    since 0.5 ns (bit 6 by twice that)."""
+    time = wf.grid(len(cycles))
+    vdd = wf.VDD
+    outputs = [wf.Signal(0.0) for _ in range(sequence.BITS)]
+    sense = wf.Signal(0.0)
+    lines = {name: wf.Signal(vdd) for bit in range(sequence.BITS) for name in access.data_line_names(bit)}
+    delays = iter(delays)
+    for index, cycle in enumerate(cycles):
+        if cycle.kind != "read":
+            continue
+        start, delay = wf.edge(index), 1e-9 * next(delays)
+        for bit, signal in enumerate(outputs):
+            if bit != stuck:
+                signal.to(start + delay - 0.9 * wf.EDGE, vdd * ((cycle.expect >> bit) & 1))
+        sense.to(start + 1.5e-9 - wf.EDGE / 2, vdd).to(start + wf.PERIOD / 2, 0.0)
+        for bit in range(sequence.BITS):
+            true, comp = access.data_line_names(bit)
+            slope = split * (2 if bit == 6 else 1) / 1e-9
+            falling = lines[comp if (cycle.expect >> bit) & 1 else true]
+            falling.to(start + 0.5e-9, vdd - 2e-9 * slope, ramp=2e-9).to(start + 4e-9, vdd)
+    columns = {"time": time, "vdd": np.full(time.shape, vdd), "sae": sense.sample(time),
+               "clk": wf.clock(len(cycles)).sample(time)}
+    columns.update({name: signal.sample(time) for name, signal in lines.items()})
+    columns.update({f"dout{bit}": signal.sample(time) for bit, signal in enumerate(outputs)})
+    return columns
+
+
+def test_macro_read_known_access_and_split():
+    cycles = sequence.get(bench.SEQUENCE)
+    figures = bench.macro_reads(macro_table(cycles, (2.0, 3.0)), cycles)
+    assert figures["access_ns"] == pytest.approx(3.0, abs=0.01)
+    assert figures["split_mv"] == pytest.approx(100.0, abs=3)
+    # the uncounted read is not timed
+    figures = bench.macro_reads(macro_table(cycles, (4.0, 3.0)), cycles)
+    assert figures["access_ns"] == pytest.approx(3.0, abs=0.01)
+
+
+@pytest.mark.parametrize("delays", [(2.0, 2.0, 3.0), (2.0, 3.0, 2.0)])
+def test_macro_read_takes_the_worse_counted_read(delays):
+    cycles = sequence.get("read_access")
+    figures = bench.macro_reads(macro_table(cycles, delays), cycles)
+    assert figures["access_ns"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_macro_read_fails_after_a_failed_read():
+    cycles = sequence.get(bench.SEQUENCE)
+    with pytest.raises(waves.WaveError, match="dout2 is at 0 V"):
+        bench.macro_reads(macro_table(cycles, (2.0, 3.0), stuck=2), cycles)
+
+
+def test_macro_read_without_change_fails():
+    cycles = sequence.get(bench.SEQUENCE)
+    columns = macro_table(cycles, (2.0, 3.0))
+    cycles[-1].expect = 0xFF
+    with pytest.raises(waves.WaveError, match="does not change"):
+        bench.macro_reads(columns, cycles)
+
+
+def test_macro_read_with_unsettled_dout_fails():
+    cycles = sequence.get(bench.SEQUENCE)
+    columns = macro_table(cycles, (2.0, 3.0))
+    late = columns["time"] > wf.edge(len(cycles) - 1)
+    columns["dout5"] = np.where(late, wf.VDD / 2, columns["dout5"])
+    with pytest.raises(waves.WaveError, match="outside"):
+        bench.macro_reads(columns, cycles)
+
+
+def test_macro_read_with_a_missing_edge_fails():
+    cycles = sequence.get(bench.SEQUENCE)
+    with pytest.raises(waves.WaveError, match="clock edges"):
+        bench.macro_reads(macro_table(cycles, (2.0, 3.0)), cycles[:-1])
+
+
+def test_macro_table_without_a_data_line_fails(tmp_path):
+    cycles = sequence.get(bench.SEQUENCE)
+    columns = macro_table(cycles, (2.0, 3.0))
+    names = [name for name in columns if name != "dlb4"]
+    path = tmp_path / "waves.txt"
+    table = np.column_stack([columns[name] for name in names])
+    np.savetxt(path, table, header=" ".join(names), comments="")
+    with pytest.raises(waves.WaveError, match="no vector dlb4"):
+        waves.load(path, bench.macro_names())
