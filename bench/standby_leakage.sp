@@ -6,6 +6,10 @@ standby_leakage: array idle, precharge on
 * source, so the figure is the array's alone. The periphery that holds them
 * idle (wordline drivers, select driver, write drivers and sense amplifiers)
 * runs on vdd. The cells start from a checkerboard.
+* The columns are the schematic ones. The drawn slice has a single supply for
+* its column, write driver and sense amplifier, so its extracted view cannot
+* give the array's current alone, and a capacitance-only extraction adds no
+* path for a static current.
 
 .param vdd=1.8 mode=0
 
@@ -91,8 +95,11 @@ Xwrite7 off off dl7 dlb7 vdd 0 write_driver
 Xsense7 dl7 dlb7 off dout7 vdd 0 sense_amp
 Xnext7 dout7 0 0 vdd vdd next7 sky130_fd_sc_hd__buf_1
 
+* Nothing moves after the first nanoseconds, so ngspice's own step serves.
+* At ff_hot the figure read 0.029055 uA against 0.029056 uA with a 50 ps
+* print step, in 12 s against 72 s.
 .save i(Varray)
-.tran 50p 40n
+.tran 1n 40n
 
 .meas tran array_avg avg i(Varray) from=30n to=40n
 .meas tran leakage_ua param='-array_avg*1e6'
