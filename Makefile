@@ -22,7 +22,7 @@ JOBS           ?= $(shell awk -v run=$(MACRO_RUN_MB) -v keep=$(MEMORY_KEEP_MB) \
                     if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; \
                     print jobs }' /proc/meminfo)
 
-.PHONY: all venv netlists stimulus test sim check signoff crossings mismatch plots clean
+.PHONY: all venv netlists stimulus test sim sim-full check signoff crossings mismatch plots clean
 
 all: venv control netlists stimulus layout
 
@@ -30,31 +30,51 @@ all: venv control netlists stimulus layout
 venv: $(VENV)/.done
 
 $(VENV)/.done: requirements.txt
+	@echo "== Python environment in $(VENV) (numpy, pytest, matplotlib)"
 	$(PYTHON_BASE) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet -r requirements.txt
 	touch $@
 
 # Generated netlists and stimulus, committed beside their scripts
-netlists: scripts/write_netlists.py
+netlists: scripts/write_netlists.py | venv
 	$(PY) scripts/write_netlists.py circuit
 
-stimulus: scripts/write_stimulus.py measure/sequence.py
+stimulus: scripts/write_stimulus.py measure/sequence.py | venv
 	$(PY) scripts/write_stimulus.py bench/stimulus
 
 # Tests of the project's own code
 test: venv
 	$(PY) -m pytest -q tests
 
-# The macro at typical, writing and reading all words in both modes
+# The macro at typical in both modes, side by side
+# sim writes and reads words 0, 1, 30 and 31 with a reset and an idle cycle
+# (function_short), a few minutes. sim-full writes and reads all 32 words
+# (function_full), about a quarter of an hour.
 sim: all
-	signoff sim $(MAIN) function_full --corner tt -j $(JOBS) --out build/sim
+	@echo "== function_short at tt: fast mode at 1.8 V and low-voltage mode at 1.45 V," \
+	  "two whole-macro runs side by side, a few minutes (runs in build/sim)"
+	signoff sim $(MAIN) function_short --corner tt -j $(JOBS) --out build/sim
+
+sim-full: all
+	@echo "== function_full at tt: fast mode at 1.8 V and low-voltage mode at 1.5 V," \
+	  "two whole-macro runs side by side, about a quarter of an hour (runs in build/sim-full)"
+	signoff sim $(MAIN) function_full --corner tt -j $(JOBS) --out build/sim-full
 
 # Tests, then sign-off of every configuration
+# The drawn slice's configuration runs beside the macro's on two jobs of its
+# own. It holds no whole-macro run, so it adds little memory, and it is done
+# long before the macro's spec check ends.
 check: all test signoff
 
 signoff: all
-	@status=0; for config in $(CONFIGS); do \
-	  signoff run $$config -j $(JOBS) || status=1; \
+	@status=0; mkdir -p build; others=""; \
+	for config in $(filter-out $(MAIN),$(CONFIGS)); do \
+	  log=build/$$(basename $$config .toml).signoff.log; \
+	  signoff run $$config -j 2 > $$log 2>&1 & others="$$others $$!:$$log"; \
+	done; \
+	signoff run $(MAIN) -j $(JOBS) || status=1; \
+	for entry in $$others; do \
+	  wait $${entry%%:*} || status=1; echo "== $${entry#*:}"; cat $${entry#*:}; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 

@@ -15,7 +15,7 @@ function_short: words 0, 1, 30 and 31, checkerboard and inverse
 set wr_singlescale
 set wr_vecnames
 run
-rusage time space
+rusage all
 let wl_en = v(xdut.wl_en)
 let pre_n = v(xdut.pre_n)
 wrdata waves.txt v(vdd) v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)

@@ -23,11 +23,13 @@ fail() {
 }
 
 # Flow, from scratch
+# The stock flow runs its steps one after another, also when the project's
+# own make runs with several jobs.
 rm -rf "$work"
 mkdir -p "$work/timing"
 (
   cd "$work"
-  TMPDIR=/tmp make -f "${FLOW_HOME:-/opt/orfs/flow}/Makefile" \
+  TMPDIR=/tmp MAKEFLAGS= MFLAGS= make -f "${FLOW_HOME:-/opt/orfs/flow}/Makefile" \
     DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$root/$work" NUM_CORES=2 \
     CDL_FILE="$kit/spice/sky130_fd_sc_hd.spice" \
     finish "$root/$results/6_final.cdl"

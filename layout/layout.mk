@@ -13,6 +13,7 @@ LAYOUT_GDS     := build/layout/column_slice.gds
 # Magic exits 0 even when the script stops on an error, so the old GDS is
 # removed first and its absence fails the target.
 layout:
+	@echo "== column slice drawn by Magic (build/layout)"
 	@mkdir -p build/layout
 	rm -f $(LAYOUT_GDS)
 	magic -dnull -noconsole -rcfile $(LAYOUT_MAGICRC) layout/column_slice.tcl \

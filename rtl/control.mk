@@ -23,6 +23,7 @@ flow:
 	@PYTHON=$(PYTHON_BASE) flow/run_flow.sh
 
 $(CONTROL_RESULTS)/6_final.cdl: $(CONTROL_INPUTS)
+	@echo "== controller through the stock OpenROAD flow, one to two minutes (build/flow)"
 	@PYTHON=$(PYTHON_BASE) flow/run_flow.sh
 
 build/control.spice: $(CONTROL_RESULTS)/6_final.cdl scripts/cdl_to_spice.py $(CONTROL_CELLS)
