@@ -179,12 +179,15 @@ The figures in this datasheet come from the runs below.
 ==========  ==================================================================
 Run         Contents
 ==========  ==================================================================
-sign-off    ``.ci/run`` on a clean clone of commit 82bd3ef, 2026-12-26, with
+sign-off    ``.ci/run`` on a clean clone of commit 4faeb32, 2026-12-26, with
             ``signoff run signoff/bilevel_store.toml`` (SIGNOFF OPEN, only
             supply_current failing, which is on signoff/pending) and
             ``signoff run signoff/column_slice.toml`` (SIGNOFF PASS)
-plots       ``make plots``, build/plots, with access against corner taken
-            from the sign-off run's spec/values.csv
+plots       ``make plots``, build/plots, after the sign-off run of commit
+            82bd3ef, with access against corner taken from that run's
+            spec/values.csv. The design has not changed since, and the
+            figures of the two runs differ as doc/design_notes.rst, note 20
+            gives
 crossings   ``make crossings``, build/crossings (section 10)
 mismatch    ``make mismatch``, build/mismatch (section 10)
 ==========  ==================================================================
@@ -198,27 +201,32 @@ model of section 11.
 The measured parameters are given below over the sign-off's five corners:
 tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ff_hot (1.89 V, 85 C), sf_hot
 (1.71 V, 85 C) and fs_cold (1.71 V, -40 C). Access, split and decode
-margin are measured at the supply given with them, at -40 and 85 C. The
-precharge wait is measured at each corner's own supply and temperature in
-fast mode, and at 1.45 V in low-voltage mode. Typ is tt, given at -40 C and
-85 C for access, split and decode margin, and at 1.45 V and 1.89 V for the
-sense offset.
+margin are measured at the supply given with them, at -40 and 85 C, and so
+is the wl_en rise. The precharge wait is measured at each corner's own
+supply and temperature in fast mode, and at 1.45 V in low-voltage mode, and
+the standby leakage at each corner's own supply and temperature. Typ is tt,
+given at -40 C and 85 C for access, split, decode margin and the wl_en rise,
+and at 1.45 V and 1.89 V for the sense offset. Extracted wire means the
+timing chain alone (chain_timing) with the drawn slice's extracted wire on
+its lines.
 
 =====================================  ======  ===============  ======  ====  ===============================  ===============
 Parameter                              Min     Typ              Max     Unit  Where (min / max)                Source
 =====================================  ======  ===============  ======  ====  ===============================  ===============
-Read access, fast mode, 1.71 V         2.126   2.536 / 2.514    3.113   ns    ff_hot -40 C / ss_cold -40 C     extracted slice
-Read access, low-voltage, 1.45 V       3.587   4.970 / 4.341    6.354   ns    ff_hot 85 C / ss_cold -40 C      extracted slice
-Split at sae, fast mode, 1.71 V        320.2   462.3 / 379.8    832.6   mV    fs_cold 85 C / sf_hot -40 C      extracted slice
-Split at sae, low-voltage, 1.45 V      994.3   1286.7 / 1152.8  1296.2  mV    fs_cold 85 C / sf_hot -40 C      extracted slice
-Decode margin, fast mode, 1.71 V       0.264   0.313 / 0.329    0.395   ns    ff_hot -40 C / ss_cold 85 C      extracted slice
-Decode margin, fast mode, share        30.1    30.2 / 31.6      31.9    %     ss_cold -40 C / sf_hot 85 C      extracted slice
+Read access, fast mode, 1.71 V         2.132   2.542 / 2.521    3.113   ns    ff_hot -40 C / ss_cold -40 C     extracted slice
+Read access, low-voltage, 1.45 V       3.586   4.973 / 4.344    6.358   ns    ff_hot 85 C / ss_cold -40 C      extracted slice
+Split at sae, fast mode, 1.71 V        325.5   469.2 / 379.4    834.6   mV    fs_cold 85 C / sf_hot -40 C      extracted slice
+Split at sae, low-voltage, 1.45 V      994.0   1286.6 / 1152.7  1296.5  mV    fs_cold 85 C / sf_hot -40 C      extracted slice
+Decode margin, fast mode, 1.71 V       0.258   0.317 / 0.330    0.395   ns    ff_hot -40 C / ss_cold 85 C      extracted slice
+Decode margin, fast mode, share        29.9    30.4 / 31.5      32.1    %     ff_hot -40 C / sf_hot 85 C       extracted slice
 Decode margin, low-voltage, 1.45 V     0.364   0.483 / 0.446    0.642   ns    ff_hot 85 C / ss_cold -40 C      extracted slice
 Decode margin, low-voltage, share      29.3    30.1 / 31.3      32.5    %     sf_hot -40 C / fs_cold 85 C      extracted slice
 Precharge wait, fast mode              0.157   0.200            0.280   ns    ff_hot / ss_cold                 extracted slice
 Precharge wait, low-voltage, 1.45 V    0.239   0.281            0.366   ns    ff_hot / ss_cold                 extracted slice
-Supply current, 100 MHz, 1.8 V                 0.338                    mA    tt, 27 C                         extracted slice
-Standby leakage, 1.89 V, 85 C                                   0.029   uA    ff_hot                           extracted slice
+Supply current, 100 MHz, 1.8 V                 0.340                    mA    tt, 27 C                         extracted slice
+Standby leakage, array                 0.0028  0.0034           0.029   uA    fs_cold / ff_hot                 schematic
+wl_en rise, 10 to 90%, 1.71 V          0.140   0.157 / 0.156    0.178   ns    ff_hot -40 C / sf_hot -40 C      extracted wire
+wl_en rise, 10 to 90%, 1.45 V          0.180   0.233 / 0.199    0.286   ns    ff_hot 85 C / sf_hot -40 C       extracted wire
 Sense offset sigma, 1.45 / 1.89 V      5.35    5.82 / 5.55      5.83    mV    ff_hot 1.89 V / fs_cold 1.45 V   schematic
 Read SNM mean, 1.45 V                  285.4   332.3            356.2   mV    sf_hot / fs_cold                 schematic
 Read SNM sigma, 1.45 V                 12.4    12.5             13.3    mV    sf_hot / fs_cold                 schematic
@@ -236,8 +244,11 @@ precharge wait is the least time from wl_en falling to pre_n falling over
 every access of function_short. read_access prints the same figure for its
 own accesses, from 0.174 to 0.368 ns. The supply current is the mean current
 of vdd over alternating writes and reads at 100 MHz, with the controller on
-vdd_logic excluded. Monte Carlo figures use 200 samples (100 for the sense
-offset) with the sign-off's fixed seeds.
+vdd_logic excluded. The standby leakage is the current of the array's
+sixteen schematic columns with every row closed and precharge on. The drawn
+slice has one supply for its column, write driver and sense amplifier, so
+its extraction cannot give the array's current alone. Monte Carlo figures
+use 200 samples (100 for the sense offset) with the sign-off's fixed seeds.
 
 With the routed controller ahead of the replica, read access at ss_cold,
 -40 C grew from 2.836 to 3.113 ns in fast mode and from 5.944 to 6.354 ns
@@ -270,24 +281,24 @@ write_trip_sigma                   at most 337 mV   26.9 mV             ss_cold 
 write trip mean - 4 sigma (goal)   at least 100 mV  323.1 mV            worst mean and sigma      schematic
 read_snm_budget_sigma (stretch)    reported         12.0 to 13.3 mV     all corners               schematic
 read_access_fast                   at most 4 ns     3.113 ns            ss_cold, -40 C, 1.71 V    extracted slice
-read_access_low                    at most 9 ns     6.354 ns            ss_cold, -40 C, 1.45 V    extracted slice
-bitline_split_low                  at least 90 mV   994.3 mV            fs_cold, 85 C, 1.45 V     extracted slice
+read_access_low                    at most 9 ns     6.358 ns            ss_cold, -40 C, 1.45 V    extracted slice
+bitline_split_low                  at least 90 mV   994.0 mV            fs_cold, 85 C, 1.45 V     extracted slice
 sense_offset_sigma                 at most 15 mV    5.83 mV             fs_cold, 1.45 V           schematic
-supply_current                     at most 0.3 mA   0.338 mA, missed    tt, 1.8 V                 extracted slice
-standby_leakage (stretch)          at most 1 uA     0.029 uA            ff_hot, 1.89 V            extracted slice
+supply_current                     at most 0.3 mA   0.340 mA, missed    tt, 1.8 V                 extracted slice
+standby_leakage (stretch)          at most 1 uA     0.029 uA            ff_hot, 1.89 V            schematic
 function_typical_fast              512 bits         512 bits            tt, 1.8 V                 extracted slice
 function_typical_low               512 bits         512 bits            tt, 1.5 V                 extracted slice
 function_corners_fast              64 bits          64 bits             every corner              extracted slice
 function_corners_low               64 bits          64 bits             every corner, 1.45 V      extracted slice
-model_access_fast                  at most 15%      1.45%               fs_cold, -40 C, 1.71 V    model
-model_access_low                   at most 15%      2.57%               ss_cold, -40 C, 1.45 V    model
+model_access_fast                  at most 15%      1.28%               fs_cold, -40 C, 1.71 V    model
+model_access_low                   at most 15%      2.43%               ss_cold, -40 C, 1.45 V    model
 controller_bench_failures          at most 0        0                   both modes                RTL and model
 controller_bench_reads             at least 64      984                 both modes                RTL and model
 controller_reset                   at most 0        0                   both modes                RTL and model
 controller_route                   at most 0        0                                             routed controller
 controller_setup_slack             at least 0 ns    1.273 ns            ss_n40C_1v60              routed controller
 controller_hold_slack              at least 0 ns    0.113 ns            ff_n40C_1v95              routed controller
-decode_margin_fast                 at least 0.1 ns  0.264 ns            ff_hot, -40 C, 1.71 V     extracted slice
+decode_margin_fast                 at least 0.1 ns  0.258 ns            ff_hot, -40 C, 1.71 V     extracted slice
 decode_margin_low                  at least 0.1 ns  0.364 ns            ff_hot, 85 C, 1.45 V      extracted slice
 reset_in_read_fast                 16 bits          16 bits             every corner              extracted slice
 reset_in_read_low                  16 bits          16 bits             every corner, 1.45 V      extracted slice
@@ -295,6 +306,9 @@ dout_hold_fast                     40 bits          40 bits             every co
 dout_hold_low                      40 bits          40 bits             every corner, 1.45 V      extracted slice
 precharge_wait_fast                at least 0 ns    0.157 ns            ff_hot, 1.89 V            extracted slice
 precharge_wait_low                 at least 0 ns    0.239 ns            ff_hot, 1.45 V            extracted slice
+standby_leakage_corners            at most 1 uA     0.029 uA            ff_hot, 1.89 V            schematic
+wl_en_edge_fast                    at most 0.25 ns  0.178 ns            sf_hot, -40 C, 1.71 V     extracted wire
+wl_en_edge_low                     at most 0.5 ns   0.286 ns            sf_hot, -40 C, 1.45 V     extracted wire
 slice_read                         4 bits           4 bits              every corner, 1.45 V      layout
 slice_area (stretch)               reported         895.5 um2                                     layout
 slice DRC                          no error         no error                                      layout
@@ -312,23 +326,31 @@ sign-off run. Every fault is a patch in tests/faults/, applied to a copy.
 =======================  ==========================  ============================================
 Fault                    Caught by                   Figure with the fault
 =======================  ==========================  ============================================
-circuit_pullup_body      read_snm_mean               21.05 mV at sf_hot, 1.45 V
-circuit_wl_en_driver     read_access_fast            4.190 ns at ss_cold, -40 C, 1.71 V
+circuit_pullup_body      standby_leakage_corners     22,356 to 82,384 uA at the five corners
+circuit_wl_en_driver     wl_en_edge_fast             1.159 to 2.010 ns at the ten points
 logic_sense_on_write     controller_bench_failures   7075 failures
 layout_dropped_contact   lvs of the slice            88 nets in the layout against 72 in the
                                                      schematic (column_slice faults check PASS)
 =======================  ==========================  ============================================
 
+circuit_pullup_body ties the body of the cell's pull-up PFET to its storage
+node. Its source junction is then forward-biased wherever the node holds 0,
+which shows first as standby current, so the fault is aimed at the five
+runs of standby_leakage_corners. It also moves the read SNM (31 mV nominal
+and 21 mV mean over 200 samples at sf_hot, 85 C, 1.45 V, below the 30 mV of
+read_snm_mean).
+
 circuit_wl_en_driver draws the PFET of the timing chain's wl_en driver at
-0.42 um in place of 4.0 um. The timing chain is one of the blocks that the
-model bench fits, and the fault reruns read_access_fast at all ten of its
-points. Without the fault that row reads 3.113 ns at the same point. The
-model bench was run once on a patched copy at ss_cold, -40 C, 1.71 V in fast
-mode (``signoff sim`` of bench model, build/model_work/fault_copy/build/
-model_fault_ss_fast): the fitted launch-to-wl_en delay moved from 0.686 to
-1.588 ns, wl_en to wordline from 0.269 to 0.389 ns and wl_en to sae from
-0.701 to 0.899 ns, and the model's access from 3.135 to 4.251 ns against the
-transistors' 4.190 ns (error 1.45%). The sign-off reruns the row only.
+0.42 um in place of 4.0 um. The sign-off reruns wl_en_edge_fast, the
+chain_timing bench at ten points, where wl_en rises in 1.159 to 2.010 ns
+against 0.140 to 0.178 ns without the fault. The timing chain is one of the
+blocks that the model bench fits. The model bench was run once on a patched
+copy at ss_cold, -40 C, 1.71 V in fast mode (``signoff sim`` of bench model,
+build/model_work/fault_copy/build/model_fault_ss_fast): the fitted
+launch-to-wl_en delay moved from 0.686 to 1.588 ns, wl_en to wordline from
+0.269 to 0.389 ns and wl_en to sae from 0.701 to 0.899 ns, and the model's
+access from 3.135 to 4.251 ns against the transistors' 4.190 ns in
+read_access (error 1.45%).
 
 8 Read stability
 ----------------
@@ -533,8 +555,13 @@ dout                            sae plus T_RESOLVE + TAU ln(0.2 V / split)  T_RE
 Read access in the model is then T_LAUNCH + T_REPLICA + T_SENSE + T_RESOLVE
 + TAU ln(0.2 V / split). The model bench (model/characterise.py) simulates
 each block alone at the run's corner, fits the parameters, reads in Icarus,
-and compares the access with read_access on the whole macro at the same
-corner (extracted slice, routed controller). Fast-mode runs use the corner's
+and compares the access with a read of the whole macro at the same corner
+(extracted slice, routed controller). That read is read_access's falling
+read alone (model/blocks/macro.sp, one reset cycle, writes of words 1 and
+31, reads of 31 and 1), with read_access's harness, loads and steps. The
+falling read was the slower direction at every point of read_access in the
+sign-off run, and at every point where both benches run at the same supply
+and temperature the two transistor figures agree within 0.1%. Fast-mode runs use the corner's
 own supply and low-voltage runs 1.45 V, both at the corner's temperature.
 The fitted parameters of the sign-off run are given below (times in ns, the
 read current in uA and the bitline capacitance in fF).
@@ -562,19 +589,19 @@ points. The model's access is compared with the transistors' below.
 Corner   Mode  Model (ns)    Transistors (ns)   Error (%)  Model       Transistor
                                                            split (mV)  split (mV)
 =======  ====  ============  =================  =========  ==========  ===============
-tt       fast  2.320         2.289              1.35       601         448
-tt       low   4.669         4.557              2.45       1450        1234
-ss_cold  fast  3.135         3.113              0.72       684         417
-ss_cold  low   6.518         6.354              2.57       1450        1292
-ff_hot   fast  1.868         1.848              1.09       577         449
-ff_hot   low   3.642         3.587              1.55       1450        1167
-sf_hot   fast  2.545         2.514              1.22       616         459
-sf_hot   low   4.528         4.443              1.91       1450        1239
-fs_cold  fast  2.515         2.479              1.45       558         415
-fs_cold  low   4.742         4.656              1.86       1450        1231
+tt       fast  2.320         2.295              1.08       601         459
+tt       low   4.669         4.560              2.40       1450        1238
+ss_cold  fast  3.135         3.112              0.72       684         429
+ss_cold  low   6.518         6.363              2.43       1450        1297
+ff_hot   fast  1.868         1.859              0.48       577         463
+ff_hot   low   3.642         3.586              1.56       1450        1172
+sf_hot   fast  2.545         2.518              1.07       616         474
+sf_hot   low   4.528         4.444              1.90       1450        1243
+fs_cold  fast  2.515         2.483              1.28       558         424
+fs_cold  low   4.742         4.658              1.81       1450        1238
 =======  ====  ============  =================  =========  ==========  ===============
 
-The model reads within 2.6% of the transistors in every run, against the
+The model reads within 2.5% of the transistors in every run, against the
 limit of 15%, and is slower in each. Most of the error is the launch's two
 paths, since the toggle register rises and falls on alternate cycles and the
 model takes the slower (doc/design_notes.rst, note 19). The model's split at
@@ -584,15 +611,15 @@ mode.
 12 What is not met
 ------------------
 
-Two items stay open on signoff/pending.
+One item stays open on signoff/pending.
 
-- Supply current. The macro draws 0.338 mA at tt, 1.8 V, 100 MHz against
+- Supply current. The macro draws 0.340 mA at tt, 1.8 V, 100 MHz against
   the limit of 0.3 mA (sign-off, extracted slice, routed controller), missed
   after three recorded attempts on the timing chain (doc/design_notes.rst,
-  note 11). It fell from 0.351 mA when the controller took over the phases.
-  Most of the rest is the full bitline swing of the half-selected columns
-  in writes.
-- Sign-off time. ``.ci/run`` took 74 minutes on 8 cores against the aim of
-  30, missed after three recorded attempts (note 15). The spec check took
-  2878 s and the planted faults 1352 s, of which the wl_en driver fault
-  reruns read_access at ten points.
+  note 11). With the 20 ps print step of earlier runs it read 0.338 mA, and
+  0.351 mA before the controller took over the phases. Most of the rest is
+  the full bitline swing of the half-selected columns in writes.
+
+The sign-off now takes 28.8 minutes on 8 cores and 183.2 core-minutes, within
+its budget of 30 minutes and 200 core-minutes (doc/design_notes.rst, note
+20).

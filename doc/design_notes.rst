@@ -464,8 +464,9 @@ stays on signoff/pending with 39 minutes as its best figure.
 The model bench (ten whole-macro read accesses, 69 core-minutes) and the
 planted wl_en driver fault, which reruns read_access at ten points, came
 with the controller and model. The sign-off run of 2026-12-26 took 74
-minutes: spec check 2878 s, planted faults 1352 s. ci_time stays on
-signoff/pending with that figure.
+minutes: spec check 2878 s, planted faults 1352 s. ci_time stayed on
+signoff/pending with that figure until note 20 brought the run within its
+budget.
 
 16 Launch held high by a reset pulse across one falling edge
 -------------------------------------------------------------
@@ -600,5 +601,229 @@ The planted fault circuit_wl_en_driver (the wl_en driver's PFET at 0.42 um)
 moved the model with the transistors. On a patched copy at ss_cold, -40 C,
 1.71 V the fitted launch-to-wl_en delay went from 0.686 to 1.588 ns and the
 model's access from 3.135 to 4.251 ns against the transistors' 4.190 ns
-(build/model_work/fault_copy/build/model_fault_ss_fast). read_access_fast
-catches it in the sign-off.
+(build/model_work/fault_copy/build/model_fault_ss_fast). The sign-off
+caught it with read_access_fast until note 20, and with wl_en_edge_fast
+since.
+
+20 Sign-off brought within 200 core-minutes and 30 minutes
+-----------------------------------------------------------
+
+The clean-clone run of commit 86edad9 (2026-12-26) took 55 minutes on 8
+cores and about 300 core-minutes, 79 of them in read_access, 52 in the model
+bench and 39 in the wl_en driver fault, which reran read_access at ten
+points. signoff starts the runs of its rows in the order of the locked
+limits file, so function_full, the longest run, waits for every cell Monte
+Carlo run, read_access and the sense offset runs to start, and the wall time
+is about their share of the machine plus function_full itself.
+
+Where a macro run spends its time. function_full at tt in fast mode
+(``signoff sim ... function_full --corner tt``, build/prof/ff_tt_fast, run
+beside four other macro runs) took 969 s for 14,731 time points, of which
+2,624 were rejected, and 80,720 Newton iterations (5.5 a point). Device
+evaluation took 727 s (75%), factoring 104 s, the solve 24 s and the
+truncation error 33 s. The run settles on about 92 accepted points a cycle,
+grouped at the access (the first fifth of the period), the precharge after
+the falling edge and the input changes a quarter period before the next
+rising edge. The print step does not bind: with 2 ns in place of 1 ns
+function_short took the same points.
+
+Simulator options were each tried on one function_short run at tt in fast
+mode (build/prof/x_*, 2641 points, 14,710 iterations and 64 bits without
+them). None was kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - Points, iterations
+     - Bits
+   * - itl4=30
+     - 2641, 14,710 (the rejections come from the truncation error, not
+       from Newton failures)
+     - 64
+   * - vntol=1e-5, abstol=1e-11
+     - 2601, 14,061
+     - 64
+   * - rshunt=1e12
+     - 2610, 14,287
+     - 64
+   * - print step 2 ns
+     - 2638, 14,765
+     - 64
+   * - reltol=2e-3
+     - 1653, 10,543
+     - 16 at tt and 16 at fs_cold, reads lost
+
+read_access. The pace source of note 5 set a breakpoint every 0.002 periods,
+and ngspice cuts its step to a tenth of the spacing after each breakpoint,
+so the median step in the windows was 3.5 ps, finer than the 10 ps
+reference, and the windows held 3,804 of the run's 4,375 accepted points.
+The table gives the figures at ss_cold, -40 C against 10 ps references
+(build/prof/ref_ss_fast and ref_ss_low, extracted slice).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Breakpoints (decode window / rest of the counted read)
+     - Mode
+     - Access (ns)
+     - Split (mV)
+     - Decode margin (ns)
+     - Points
+   * - 10 ps step, no pace (reference)
+     - fast
+     - 3.1036
+     - 421.56
+     - 0.38721
+     - 12,693
+   * - 0.002 periods, windows 0.2 and 0.45 (as before)
+     - fast
+     - 3.1127
+     - 416.66
+     - 0.38783
+     - 4,470
+   * - 0.004 periods
+     - fast
+     - 3.1141
+     - 419.71
+     - 0.38882
+     - 2,552
+   * - 0.005 periods
+     - fast
+     - 3.1186
+     - 420.12
+     - 0.39077
+     - 2,168
+   * - 0.01 periods
+     - fast
+     - 3.1355
+     - 422.82
+     - 0.37992
+     - 1,498
+   * - 40 ps / 0.005 periods, windows 0.2 and 0.4, one reset cycle (kept)
+     - fast
+     - 3.1134
+     - 421.81
+     - 0.38891
+     - 2,230
+   * - 10 ps step, no pace (reference)
+     - low-voltage
+     - 6.3441
+     - 1293.6
+     - 0.64026
+     - 22,711
+   * - 0.002 periods, windows 0.2 and 0.45 (as before)
+     - low-voltage
+     - 6.3544
+     - 1292.4
+     - 0.64185
+     - 4,490
+   * - 0.005 periods
+     - low-voltage
+     - 6.3461
+     - 1291.8
+     - 0.62533
+     - 2,180
+   * - 0.004 / 0.005 periods
+     - low-voltage
+     - 6.3521
+     - 1292.2
+     - 0.64885
+     - 2,332
+   * - 40 ps / 0.005 periods, windows 0.2 and 0.4, one reset cycle (kept)
+     - low-voltage
+     - 6.3583
+     - 1291.8
+     - 0.64195
+     - 3,577
+
+The decode margin needs the 40 ps spacing in both modes, while the sense
+and output edges past the decode window take a spacing of 0.005 periods.
+The counted reads end their fine steps at 0.4 periods, since dout settles
+by 0.32 of the period even at ss_cold, -40 C. One reset cycle replaces
+three: the supplies are up 4 ns into it, and each access keeps its parity
+after reset and with it its launch path. Every kept figure lies within
+0.44% of its reference. The fast-mode split moved up by 1.2% against the
+deck as it was, which read it 1.2% below the reference. The 10 ps reference
+in low-voltage mode also showed the bench's clock buffer touching vdd/2
+while the supplies ramp, which the old step had stepped over. A clock edge
+now counts only once it reaches 90% of vdd (measure/waves.py).
+
+The model bench compares the model with the transistors on a deck of its
+own (model/blocks/macro.sp): one reset cycle, writes of words 1 and 31,
+then reads of 31 and 1, with read_access's harness, controller, loads and
+steps. Its counted read is read_access's falling read, the slower
+direction at every point of the sign-off run. At ss_cold, -40 C its access
+was 3.1125 ns against read_access's 3.1134 ns at 1.71 V and 6.3631 against
+6.3583 ns at 1.45 V, and the bench's run fell from 301 to 162 s on a loaded
+machine. While the deck was built, read_access was found to time a counted
+read whose previous read had failed as 0 ns for the bits that did not need
+to move. Every dout bit must now hold the previous read at a counted read's
+edge (measure/access.py).
+
+Planted faults. circuit_wl_en_driver is aimed at chain_timing, a command
+bench of the timing chain alone (bench/chain_timing.sp, measure/chain.py)
+whose inputs come from the controller's buf_2 port buffers and whose lines
+carry the decoder, the wordline drivers, the sense amplifiers, the
+precharge of 16 columns and eight write drivers, with the drawn slice's
+extracted wire on sae, pre_n and wd_en. It prints the delays and edges of
+wl_en, sae, pre_n and wd_en over one read and one write, in 6 to 9 s a run.
+The project rows wl_en_edge_fast and wl_en_edge_low hold the 10 to 90% rise
+of wl_en to 5% of the high phase (0.25 and 0.5 ns). The fault gives 1.159 to
+2.010 ns in fast mode against 0.140 to 0.178 ns without it. Against a 2 ps
+step cap the bench's figures moved by 6 ps or less at ss_cold, -40 C,
+1.45 V and ff_hot, 85 C, 1.71 V (build/chain/step_study).
+circuit_pullup_body is aimed at the new project row standby_leakage_corners
+(the array's standby current at most 1 uA at each corner's own supply and
+temperature, five runs of 12 to 32 s), where the forward-biased pull-up
+bodies draw 22 to 82 mA against 0.003 to 0.029 uA without the fault
+(build/r12/leak, build/r12/faultcopy). It still fails read_snm_mean, but
+that row's 1000 Monte Carlo runs took 13 core-minutes for the fault alone.
+
+Smaller benches. supply_current prints every 200 ps in place of 20 ps and
+reads 0.34024 mA against 0.33842 mA (0.54% high) in 94 s against 290 s at
+tt. A 1 ns step read 1.1% high and was not kept. standby_leakage prints
+every 1 ns and reads 0.029055 uA against 0.029056 uA at ff_hot, in 12 s
+against 72 s.
+
+The standby bench stays on the schematic columns. Run with the eight drawn
+slices in place of eight of its columns (build/prof/x_leak_split), the
+slices drew 1.09 uA at ff_hot against 0.016 uA for the eight schematic
+columns. The drawn slice has one supply for its column, write driver and
+sense amplifier, and 136 nA of each slice's current flows in the sense
+amplifier's two inverters on the sense nodes and its output stage, whose
+0.15 um PFETs leak about 40 nA/um when off at ff, 85 C, 1.89 V. The
+extraction holds capacitance only, so it adds no static path to the cells.
+The README and datasheet now call the figure schematic.
+
+The build runs the Python environment, the controller's flow and the
+slice's layout side by side (``make -j4 check`` in .ci/run; the flow's own
+make is kept to one job), and the slice's configuration is signed off on two
+jobs beside the macro's, done about four minutes into the macro's spec
+check. ``make sim`` runs function_short at tt in both modes side by side in
+place of function_full, and says what it is doing at each step. From a
+fresh clone it took 4.5 minutes on 8 cores and read 64, 16 and 40 bits in
+both modes (build/sim of a clone of commit 4faeb32). The whole pattern stays
+a target of its own, ``make sim-full``.
+
+With all of these the clean-clone run of commit 4faeb32 (2026-12-26) took
+28.8 minutes on 8 cores: spec check 1620 s, planted faults 49 s, 183.2
+core-minutes over all run folders (README, section 2.3). function_full
+started 11.8 minutes into the run and its low-voltage run took 973 s. Every
+figure of the macro's rows lay within 1% of the run of commit 82bd3ef, or
+moved as explained above, except these:
+
+- decode_margin_fast at ff_hot, -40 C, 1.71 V, its worst point, read
+  0.2582 ns against 0.264 ns (2.2% lower). A 10 ps reference there
+  (build/r12/ref_ff_fast) gives 0.2624 ns, so the 40 ps spacing reads this
+  fastest corner's margin 1.6% short, on the safe side of the row, where the
+  old 0.002-period spacing (20 ps in fast mode) read it 0.6% long. Access and
+  split there lie 0.27% above and 0.41% below the reference.
+- The model's errors moved by up to 0.6 percentage points (1.09 to 0.48% at
+  ff_hot in fast mode). The model's own access is unchanged at every corner,
+  and the transistors' falling read moved by at most 0.6% against
+  read_access's worse read of the earlier run. At every point where the
+  model bench and read_access run at the same supply and temperature the
+  two transistor figures agree within 0.1%.
+- read_access's split in fast mode moved up by up to 1.7% (320.2 to
+  325.5 mV at fs_cold, 85 C), as at ss_cold against its reference.

@@ -10,9 +10,14 @@ Design review
 
 The plan was reviewed before design work against the specification and the
 locked limits, by working concrete cases through it at the worst corner. A
-second reading of the plan added cases C1 to C3. Each finding below was worked
-into the design. The table gives the failing case, its severity, the fix and
-the test or run that covers it. A cover marked pending is listed in
+second reading of the plan added cases C1 to C3. A reading of the built
+macro's netlists, waveforms and run folders added R16 to R21 and R27, and a
+review of the changed plan R22 to R26. Each finding in the table below was
+worked into the design. R16 to R20 and R22 to R26 change the read and the
+write themselves (sense timing, wordline ends, the sense enable, data-line
+equalisation and the replica) and are not yet built, so they are not in the
+table. The table gives the failing case, its severity, the fix and the test
+or run that covers it. A cover marked pending is listed in
 ``signoff/pending`` and is not yet run.
 
 2 Findings
@@ -187,9 +192,9 @@ The findings are listed below.
        (doc/design_notes.rst, note 5). function_full in low-voltage mode 15
        minutes alone. With the slice extracted ``.ci/run`` took 60 minutes,
        and 39 minutes once the sense offset bench bisected (note 15), then
-       74 minutes once the model bench and its planted fault were added.
-       Missed after three recorded attempts, listed as ci_time on
-       signoff/pending (README, 2.3).
+       74 minutes once the model bench and its planted fault were added,
+       then 28.8 minutes and 183.2 core-minutes once the runs were cut to
+       what they measure (R21, note 20).
    * - R13
      - Phase lines driven by kit cells would follow the clock gate, so the
        flow would leave them on unsized buf_1 port buffers, add about 2 ns
@@ -218,3 +223,40 @@ The findings are listed below.
        (function_short, wl_en falling to pre_n falling, at least 0 ns over
        every access, every corner), and read_access prints the same figure:
        0.281 ns at ss_cold, -40 C, 1.71 V and 0.368 ns at 1.45 V.
+   * - R21
+     - The sign-off took 55 to 74 minutes on 8 cores and about 300
+       core-minutes (302 in the clean-clone run of commit 86edad9), so a
+       machine with 2 cores would need about two and a half hours against
+       CI's two. The model bench simulated read_access's whole sequence in
+       each of its ten runs, and the wl_en driver fault reran read_access at
+       ten points.
+     - Serious
+     - A budget of 200 core-minutes and 30 minutes on 8 cores. The model is
+       compared on a deck of one counted read (model/blocks/macro.sp). The
+       wl_en driver fault is aimed at a bench of the timing chain alone
+       (chain_timing) and the pull-up body fault at the array's leakage.
+       read_access takes fine steps only where it measures, after one reset
+       cycle. supply_current and standby_leakage print coarser, each checked
+       against a fine run. The build steps and the slice's configuration run
+       side by side with the rest.
+     - ``.ci/run`` on a clean clone of commit 4faeb32: 28.8 minutes on 8
+       cores and 183.2 core-minutes over all run folders
+       (scripts/run_times.py, README 2.3). read_access against 10 ps
+       references at ss_cold, -40 C: access, split and decode margin within
+       0.44% in both modes. The model's transistor read within 0.1% of
+       read_access's falling read at every point that both run
+       (doc/design_notes.rst, note 20).
+   * - R27
+     - bench/standby_leakage.sp includes circuit/column_slice.spice itself,
+       so its runs hold no capacitor of the drawn slice, while the README
+       called its figure extracted.
+     - Minor
+     - The figure is called schematic. Run with the drawn slices in place
+       of eight columns, the bench counts their write drivers and sense
+       amplifiers, which share the slice's one supply and draw 1.09 uA at
+       ff_hot against 0.016 uA for eight columns, so the array's own current
+       can only come from the schematic columns. A capacitance-only
+       extraction adds no static path.
+     - standby_leakage and standby_leakage_corners, named schematic in the
+       README and datasheet. The extracted comparison is in
+       doc/design_notes.rst, note 20 (build/prof/x_leak_split).

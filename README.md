@@ -11,7 +11,7 @@ sky130_fd_pr devices. The controller is SystemVerilog, taken through the
 stock OpenROAD flow on sky130_fd_sc_hd cells, and every macro bench
 simulates its routed netlist as the kit's transistor netlists. A
 real-number SystemVerilog model of the analog part, fitted from block runs
-at each corner, reads within 2.6% of the transistors. The
+at each corner, reads within 2.5% of the transistors. The
 design sets itself apart by a per-transistor sensitivity budget for read SNM
 (snm/), which sums the SNM slope of each of the six cell devices against the
 kit's own mismatch for that device size.
@@ -64,16 +64,20 @@ The views of the macro are listed below.
 ## 2 Results
 
 Every figure below comes from the sign-off run of `.ci/run` on a clean clone
-of commit 82bd3ef, made on 2026-12-26 (`signoff run
+of commit 4faeb32, made on 2026-12-26 (`signoff run
 signoff/bilevel_store.toml` and `signoff run signoff/column_slice.toml`,
 report.json of each), which ran each row at every corner of its limits file:
 tt, ss_cold, ff_hot, sf_hot and fs_cold, with the timing rows at both -40
 and 85 C. The macro benches (read access, split, decode margin, function,
-supply, leakage and the model's transistor reads) simulate the drawn column
-slice extracted (capacitance only) in all eight slices and the controller
-written from its routed netlist, with the eight neighbouring columns, the
-decoder and the timing chain as schematics. The cell, sense amplifier and SNM
-budget rows run on the schematic. Monte Carlo rows use 200 samples (100 for
+supply and the model's transistor reads) simulate the drawn column slice
+extracted (capacitance only) in all eight slices and the controller written
+from its routed netlist, with the eight neighbouring columns, the decoder and
+the timing chain as schematics. chain_timing runs the timing chain alone into
+its line loads, with the drawn slice's extracted wire on sae, pre_n and
+wd_en. The standby leakage runs the array's sixteen schematic columns,
+because the drawn slice has a single supply for its column, write driver and
+sense amplifier (doc/design_notes.rst, note 20). The cell, sense amplifier
+and SNM budget rows run on the schematic. Monte Carlo rows use 200 samples (100 for
 the sense amplifier) with signoff's fixed seeds.
 
 | Row | Limit | Worst figure | Where | Run |
@@ -86,39 +90,43 @@ the sense amplifier) with signoff's fixed seeds.
 | Write trip, mean minus 4 sigma (goal) | at least 100 mV | 323.1 mV | worst mean and sigma | write_trip, schematic |
 | SNM budget, sigma of the SNM (stretch) | reported | 12.3 mV | all corners | snm_budget, schematic |
 | Read access, fast mode | at most 4 ns | 3.113 ns | ss_cold, -40 C, 1.71 V | read_access, extracted slice |
-| Read access, low-voltage mode | at most 9 ns | 6.354 ns | ss_cold, -40 C, 1.45 V | read_access, extracted slice |
-| Bitline split at sae, 1.45 V | at least 90 mV | 994.3 mV | fs_cold, 85 C | read_access, extracted slice |
+| Read access, low-voltage mode | at most 9 ns | 6.358 ns | ss_cold, -40 C, 1.45 V | read_access, extracted slice |
+| Bitline split at sae, 1.45 V | at least 90 mV | 994.0 mV | fs_cold, 85 C | read_access, extracted slice |
 | Sense offset sigma | at most 15 mV | 5.83 mV | fs_cold, 1.45 V | sense_offset, schematic |
-| Supply current, 100 MHz, 1.8 V | at most 0.3 mA | 0.338 mA, missed | tt | supply_current, extracted slice |
-| Array standby leakage, 1.89 V, 85 C (stretch) | at most 1 uA | 0.029 uA | ff_hot | standby_leakage, extracted slice |
+| Supply current, 100 MHz, 1.8 V | at most 0.3 mA | 0.340 mA, missed | tt | supply_current, extracted slice |
+| Array standby leakage, 1.89 V, 85 C (stretch) | at most 1 uA | 0.029 uA | ff_hot | standby_leakage, schematic |
+| Array standby leakage at every corner (project row) | at most 1 uA | 0.029 uA | ff_hot | standby_leakage, schematic |
 | Checkerboard and inverse, 32 words | 512 bits | 512 bits | tt, both modes | function_full, extracted slice |
 | Words 0, 1, 30, 31, fast mode | 64 bits | 64 bits | every corner | function_short, extracted slice |
 | Words 0, 1, 30, 31, low-voltage mode | 64 bits | 64 bits | every corner | function_short, extracted slice |
-| Model against the transistors, fast mode | at most 15% | 1.45% | fs_cold | model, extracted slice |
-| Model against the transistors, low-voltage mode | at most 15% | 2.57% | ss_cold, 1.45 V | model, extracted slice |
+| Model against the transistors, fast mode | at most 15% | 1.28% | fs_cold | model, extracted slice |
+| Model against the transistors, low-voltage mode | at most 15% | 2.43% | ss_cold, 1.45 V | model, extracted slice |
 | Controller testbench, failed checks | 0 | 0 | both modes | controller, RTL and model |
 | Controller testbench, reads checked | at least 64 | 984 | both modes | controller, RTL and model |
 | Controller reset, unknown outputs | 0 | 0 | both modes | controller, RTL |
 | Controller routing violations | 0 | 0 | | controller_flow, routed |
 | Controller setup slack, 5% derate | at least 0 ns | 1.273 ns | ss_n40C_1v60 | controller_flow, routed |
 | Controller hold slack, 5% derate | at least 0 ns | 0.113 ns | ff_n40C_1v95 | controller_flow, routed |
-| Decode margin, fast mode (project row) | at least 0.1 ns | 0.264 ns | ff_hot, -40 C | read_access, extracted slice |
+| Decode margin, fast mode (project row) | at least 0.1 ns | 0.258 ns | ff_hot, -40 C | read_access, extracted slice |
 | Decode margin, low-voltage mode (project row) | at least 0.1 ns | 0.364 ns | ff_hot, 85 C | read_access, extracted slice |
 | Reset during a read keeps words 0 and 1 (project rows) | 16 bits | 16 bits | every corner, both modes | function_short, extracted slice |
 | dout holds through writes and idle cycles (project rows) | 40 bits | 40 bits | every corner, both modes | function_short, extracted slice |
 | Precharge waits for wl_en (project rows) | at least 0 ns | 0.157 ns fast, 0.239 ns low | ff_hot | function_short, extracted slice |
+| wl_en 10 to 90% rise, fast mode, 1.71 V (project row) | at most 0.25 ns | 0.178 ns | sf_hot, -40 C | chain_timing, extracted wire |
+| wl_en 10 to 90% rise, low-voltage mode, 1.45 V (project row) | at most 0.5 ns | 0.286 ns | sf_hot, -40 C | chain_timing, extracted wire |
 | Slice read, rows 0 and 15, 1.45 V, -40 and 85 C | 4 bits | 4 bits | every corner | slice_read, extracted slice |
 | Slice area (stretch) | reported | 895.5 um2 | | column_slice layout |
 
-Every row is met except the supply current, 0.338 mA against 0.3 mA, which
+Every row is met except the supply current, 0.340 mA against 0.3 mA, which
 stays on signoff/pending, missed after three recorded attempts
 (doc/design_notes.rst, note 11). The decode margin is 29.3% of the replica
 delay or more in every run (29.7% at ss_cold and 32.3% at fs_cold, -40 C,
 1.45 V, where the plan asks 25%). All four planted faults were caught:
-circuit_pullup_body by read_snm_mean (21.1 mV at sf_hot), circuit_wl_en_driver
-by read_access_fast (4.190 ns at ss_cold, -40 C), logic_sense_on_write by
-controller_bench_failures (7075), and the slice's layout_dropped_contact by
-its lvs. The datasheet (doc/datasheet.rst) gives the figures over corners.
+circuit_pullup_body by standby_leakage_corners (22 to 82 mA at the five
+corners), circuit_wl_en_driver by wl_en_edge_fast (1.159 to 2.010 ns),
+logic_sense_on_write by controller_bench_failures, and the slice's
+layout_dropped_contact by its lvs. The datasheet (doc/datasheet.rst) gives
+the figures over corners.
 
 ### 2.1 The column slice
 
@@ -161,33 +169,50 @@ per-lobe mean minus 4 sigma.
 
 ### 2.3 Time and memory of the sign-off run
 
-`.ci/run` took 74 minutes on 8 cores against an aim of 30, and is listed on
-signoff/pending (doc/design_notes.rst, note 15). The spec check of the macro
-took 2878 s, its three planted faults 1352 s (the wl_en driver fault reruns
-read_access at ten points), the controller flow 93 s, and the column_slice
-configuration about 1.5 minutes. The table below gives each bench's runs,
-the sum of the times of its run folders, the longest run and the peak
-memory that ngspice reported (`rusage space`).
+`.ci/run` on a clean clone of commit 4faeb32 took 28.8 minutes on 8 cores,
+against a budget of 30 minutes and 200 core-minutes. The macro's spec check
+took 1620 s and its three planted faults 49 s. The column_slice
+configuration ran beside it on two jobs and was done before the macro's
+function_full runs began. The table below gives each bench's and fault's
+runs, the sum of the times of its run folders, the longest run and the peak
+memory that ngspice reported (`scripts/run_times.py build/signoff/bilevel_store
+build/signoff/column_slice`, on that run's folders). A run folder's time runs
+from the deck or command line written first to the last file written.
 
-| Bench | Runs | Core-minutes | Longest run (s) | Peak memory (MB) |
+| Bench or fault | Runs | Core-minutes | Longest run (s) | Peak memory (MB) |
 |---|---|---|---|---|
-| read_snm | 1000 | 10.3 | 1 | not printed (cell deck) |
-| write_trip | 1000 | 11.1 | 1 | not printed (cell deck) |
-| sense_offset | 1000 | 24.6 | 3 | about 62 (time -v, run alone) |
-| read_access | 20 | 115.7 | 396 | 2423 |
-| model | 10 | 68.7 | 474 | 2423 |
-| function_short | 10 | 51.3 | 386 | 2422 |
-| function_full | 2 | 53.3 | 1643 | 2422 |
-| supply_current | 1 | 8.3 | 497 | 2422 |
-| standby_leakage | 1 | 1.4 | 85 | 1598 |
-| controller_flow | 1 | 1.5 | 93 | |
-| controller | 1 | under 0.1 | 1 | |
+| read_access | 20 | 51.8 | 192 | 2422 |
+| function_short | 10 | 32.0 | 218 | 2422 |
+| function_full | 2 | 31.8 | 973 | 2422 |
+| model | 10 | 22.5 | 152 | 2422 |
+| sense_offset | 1000 | 13.8 | 1 | not printed |
+| write_trip | 1000 | 9.1 | 1 | not printed |
+| read_snm | 1000 | 8.8 | 1 | not printed |
+| slice_read | 10 | 3.4 | 23 | 294 |
+| chain_timing | 20 | 2.6 | 9 | 586 |
+| standby_leakage | 5 | 1.9 | 32 | 1598 |
+| supply_current | 1 | 1.7 | 102 | 2422 |
+| fault circuit_pullup_body | 5 | 1.5 | 24 | 1598 |
+| controller_flow | 1 | 1.0 | 62 | not printed |
+| fault circuit_wl_en_driver | 10 | 1.0 | 6 | 586 |
+| snm_budget | 5 | 0.3 | 3 | not printed |
+| controller | 1 | 0.0 | 0 | not printed |
+| fault logic_sense_on_write | 1 | 0.0 | 0 | not printed |
+| Total | 3101 | 183.2 | | |
+
+On a machine with 2 cores the same runs come to about 92 minutes, and with
+the build about 95, inside the 120 minutes of CI. The wall time on 8 cores
+is set by the order in which signoff starts the runs: function_full, the
+longest, starts once every cell Monte Carlo run, read_access and the sense
+offset runs have started, 11.8 minutes into this run, and its low-voltage
+run took 973 s (doc/design_notes.rst, note 20).
 
 Each whole-macro run holds about 2.4 GB, so `make` runs at most
 (MemAvailable - 2 GB) / 2.4 GB of them at once, and never more than the
 cores. The step of each macro bench is set on purpose (doc/design_notes.rst,
-note 5): 1 ns where only bits are judged, and fine steps only in the windows
-that read_access measures, checked against a 10 ps reference.
+notes 5 and 20): 1 ns where only bits are judged, and fine steps only in the
+windows that read_access and the model's transistor read measure, checked
+against 10 ps references.
 
 ### 2.4 Crossings and mismatch
 
@@ -216,7 +241,7 @@ case and fix of each) is covered by the runs below.
 | R4 shared lines loaded as in the macro | read_access runs the whole macro |
 | R5 skewed corners named by the kit's letters | Monte Carlo rows at all five corners, `make crossings` (doc/design_notes.rst, note 13) |
 | R6 controller timed at eight library corners | controller_flow (setup, hold, routing) |
-| R7, R8 sign-off time and memory | seconds and peak memory of each bench (2.3), ci_time on signoff/pending |
+| R7, R8 sign-off time and memory | run folders' times and peak memory of each bench (2.3) |
 | R9 supply current | supply_current, missed, on signoff/pending |
 | R10 split taken at the sense amplifier's inputs | tests/test_measure_access.py |
 | R11 slice schematic without ideal capacitors | lvs of signoff/column_slice.toml |
@@ -227,6 +252,8 @@ case and fix of each) is covered by the runs below.
 | C1 replica behind the routed clock tree and port buffers | decode_margin rows on the routed controller, note 18 |
 | C2 reset during a read | reset_in_read_fast and reset_in_read_low (function_short), controller testbench |
 | C3 dout held through writes | dout_hold_fast and dout_hold_low (function_short, function_full), controller testbench |
+| R21 sign-off within 200 core-minutes and 30 minutes | `.ci/run` of commit 4faeb32: 183.2 core-minutes, 28.8 minutes on 8 cores (2.3, doc/design_notes.rst, note 20) |
+| R27 leakage figure and its netlist | standby_leakage on the schematic columns, named so here and in the datasheet (note 20) |
 
 ## 3 Tools and set-up
 
@@ -246,7 +273,8 @@ Two commands do all of the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make sim` | Builds the controller netlist and the Python environment, then runs the whole macro at typical, writing and reading all 32 words in both modes |
+| `make sim` | Builds the controller netlist, the layout and the Python environment, then runs the whole macro at typical in both modes side by side, writing and reading words 0, 1, 30 and 31 with a reset and an idle cycle (function_short), in under 10 minutes from a fresh clone |
+| `make sim-full` | The same with all 32 words (function_full), about a quarter of an hour of simulation |
 | `make check` | Builds everything, runs the tests (`build/venv/bin/python -m pytest -q tests`) and `signoff run` on every configuration in signoff/, then prints signoff/pending |
 | `make flow` | Takes the controller through the stock OpenROAD flow and times it at the eight library corners |
 | `make layout` | Draws the column slice into build/layout/column_slice.gds |
@@ -260,7 +288,8 @@ each whole-macro ngspice run holds about 2.4 GB (`MACRO_RUN_MB`, 2400 by
 default, with 2 GB kept free).
 
 CI runs `.ci/run`, which installs the Debian packages that the build uses and
-calls `make check`.
+calls `make -j4 check`, so that the Python environment, the controller's flow
+and the layout build side by side.
 
 ## 4 Layout of the repository
 
