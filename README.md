@@ -200,8 +200,9 @@ from the deck or command line written first to the last file written.
 | fault logic_sense_on_write | 1 | 0.0 | 0 | not printed |
 | Total | 3101 | 183.2 | | |
 
-On a machine with 2 cores the same runs come to about 92 minutes, and with
-the build about 95, inside the 120 minutes of CI. The wall time on 8 cores
+On a machine with 2 cores the same runs would take about 92 minutes, and
+about 95 with the build, inside the 120 minutes of CI. That is an estimate
+from the core-minutes above, since no run was made on 2 cores. The wall time on 8 cores
 is set by the order in which signoff starts the runs: function_full, the
 longest, starts once every cell Monte Carlo run, read_access and the sense
 offset runs have started, 11.8 minutes into this run, and its low-voltage
