@@ -18,16 +18,13 @@ from measure import sequence  # noqa: E402
 EDGE = "tedge"
 
 # Benches whose edges are measured
-# Every access is paced over its first share of the period ("access"), where
-# the decode margin is taken, and each counted read on to its "counted"
-# share, past the slowest dout. A counted read is paced over the decode window
-# even where the other accesses are not, so that it sees the same steps in
-# every bench.
-PACED = {
-    "read_access": {"access": 0.2, "counted": 0.4},
-    "model_read":  {"access": 0.0, "counted": 0.4},
-}
+# The decode window is the first fifth of an access, where the decode margin
+# is taken. read_access paces it in every access, and both benches pace each
+# counted read through it and on to 0.4 of the period, past the slowest dout,
+# so that the counted read sees the same steps in both.
+PACED = {"read_access": {"every_access": True}, "model_read": {"every_access": False}}
 DECODE_WINDOW = 0.2
+COUNTED_WINDOW = 0.4
 
 # Breakpoints in the decode window every 40 ps in both modes. Twice that
 # spacing at 1.45 V moved the decode margin by 1.3% against a 10 ps
@@ -81,7 +78,7 @@ def signals(cycles):
     return clock, inputs
 
 
-def pace(cycles, spans):
+def pace(cycles, every_access):
     """Pulse trains whose breakpoints hold ngspice's step fine in the
     measured windows only. They drive only a resistor.
     """
@@ -89,12 +86,12 @@ def pace(cycles, spans):
     node = "0"
     for index, cycle in enumerate(cycles):
         counted = cycle.counted == "access"
-        if not cycle.ce or not (counted or spans["access"]):
+        if not cycle.ce or not (counted or every_access):
             continue
         edge = index + 1
-        windows = [(edge, "pace_decode", DECODE_WINDOW if counted else spans["access"])]
+        windows = [(edge, "pace_decode", DECODE_WINDOW)]
         if counted:
-            windows.append((edge + DECODE_WINDOW, "pace_read", spans["counted"] - DECODE_WINDOW))
+            windows.append((edge + DECODE_WINDOW, "pace_read", COUNTED_WINDOW - DECODE_WINDOW))
         for start, step, span in windows:
             name = f"pace{len(lines)}"
             lines.append(f"V{name} {name} {node} PULSE(0 1m {{{start:g}*per}} {{{step}}} {{{step}}} {{{step}}} "
@@ -123,7 +120,7 @@ def deck_text(name):
     for signal, changes in inputs.items():
         lines += pwl(f"Vs_{signal}", f"s_{signal}", changes)
     if name in PACED:
-        lines += ["", "* step pace", *pace(cycles, PACED[name])]
+        lines += ["", "* step pace", *pace(cycles, **PACED[name])]
     return "\n".join(lines) + "\n"
 
 
