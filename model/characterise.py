@@ -24,7 +24,7 @@ MODEL = ROOT / "model" / "bilevel_store_model.sv"
 TESTBENCH = ROOT / "model" / "read_access_tb.sv"
 CONTROLLER = ROOT / "rtl" / "control.sv"
 MACRO_DECK = BLOCKS / "macro.sp"
-# read_access's falling read alone, the slower direction at ss_cold in both modes
+# read_access's falling read alone, the slower direction at every point of read_access
 SEQUENCE = "model_read"
 CONTROL_NETLIST = ROOT / "build" / "control.spice"
 KIT_VERILOG = ("libs.ref/sky130_fd_sc_hd/verilog/primitives.v",
