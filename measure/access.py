@@ -65,17 +65,11 @@ def decode_margin(columns, edge, stop, vdd):
     return enable - settled, replica - edge
 
 
-def judge(columns, cycles):
-    time = columns["time"]
-    vdd, edges, period = waves.cycle_edges(columns, len(cycles))
-    rising, falling, splits, margins, shares = [], [], [], [], []
+def counted_reads(columns, cycles, vdd, edges, period):
+    """Rising and falling settling times and the split of every counted read."""
+    rising, falling, splits = [], [], []
     previous = None
     for edge, cycle in zip(edges, cycles):
-        stop = edge + 0.45 * period
-        if cycle.ce:
-            margin, replica = decode_margin(columns, edge, stop, vdd)
-            margins.append(margin)
-            shares.append(margin / replica)
         if cycle.kind != "read":
             continue
         if cycle.counted == "access":
@@ -84,8 +78,21 @@ def judge(columns, cycles):
             up, down = access_times(columns, edge, edge + 0.95 * period, previous, cycle.expect, vdd)
             rising += up
             falling += down
-            splits.append(split(columns, edge, stop, vdd))
+            splits.append(split(columns, edge, edge + 0.45 * period, vdd))
         previous = cycle.expect
+    return rising, falling, splits
+
+
+def judge(columns, cycles):
+    time = columns["time"]
+    vdd, edges, period = waves.cycle_edges(columns, len(cycles))
+    margins, shares = [], []
+    for edge, cycle in zip(edges, cycles):
+        if cycle.ce:
+            margin, replica = decode_margin(columns, edge, edge + 0.45 * period, vdd)
+            margins.append(margin)
+            shares.append(margin / replica)
+    rising, falling, splits = counted_reads(columns, cycles, vdd, edges, period)
     if not rising or not falling or not margins:
         raise waves.WaveError("the sequence holds no access in one direction, or no access cycle")
     return {

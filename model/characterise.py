@@ -307,23 +307,11 @@ def macro_names():
 
 def macro_reads(columns, cycles):
     """Worst access and least split of the counted reads on the transistors."""
-    time = columns["time"]
     vdd, edges, period = waves.cycle_edges(columns, len(cycles))
-    accesses, splits, previous = [], [], None
-    for edge, cycle in zip(edges, cycles):
-        if cycle.kind != "read":
-            continue
-        if cycle.counted == "access":
-            if previous is None:
-                raise waves.WaveError("an access read has no read before it")
-            rising, falling = access.access_times(columns, edge, edge + 0.95 * period, previous,
-                                                  cycle.expect, vdd)
-            accesses += rising + falling
-            splits.append(access.split(columns, edge, edge + 0.45 * period, vdd))
-        previous = cycle.expect
-    if not accesses:
+    rising, falling, splits = access.counted_reads(columns, cycles, vdd, edges, period)
+    if not splits:
         raise waves.WaveError("the sequence holds no counted access")
-    return {"access_ns": 1e9 * max(accesses), "split_mv": 1e3 * min(splits)}
+    return {"access_ns": 1e9 * max(rising + falling), "split_mv": 1e3 * min(splits)}
 
 
 def run_macro(corner):
