@@ -81,14 +81,14 @@ Xwl15 row_n15 wl15 vdd 0 wordline_driver
 * sae load: eight sense amplifiers on precharged data lines
 * -----------------------------------------------------------------------------
 
-Xsense0 vdd vdd sae dout0 vdd 0 sense_amp
-Xsense1 vdd vdd sae dout1 vdd 0 sense_amp
-Xsense2 vdd vdd sae dout2 vdd 0 sense_amp
-Xsense3 vdd vdd sae dout3 vdd 0 sense_amp
-Xsense4 vdd vdd sae dout4 vdd 0 sense_amp
-Xsense5 vdd vdd sae dout5 vdd 0 sense_amp
-Xsense6 vdd vdd sae dout6 vdd 0 sense_amp
-Xsense7 vdd vdd sae dout7 vdd 0 sense_amp
+Xsense0 vdd vdd sae pre_n dout0 vdd 0 sense_amp
+Xsense1 vdd vdd sae pre_n dout1 vdd 0 sense_amp
+Xsense2 vdd vdd sae pre_n dout2 vdd 0 sense_amp
+Xsense3 vdd vdd sae pre_n dout3 vdd 0 sense_amp
+Xsense4 vdd vdd sae pre_n dout4 vdd 0 sense_amp
+Xsense5 vdd vdd sae pre_n dout5 vdd 0 sense_amp
+Xsense6 vdd vdd sae pre_n dout6 vdd 0 sense_amp
+Xsense7 vdd vdd sae pre_n dout7 vdd 0 sense_amp
 
 * -----------------------------------------------------------------------------
 * pre_n load: precharge of 16 columns

@@ -81,7 +81,7 @@ Xmux2 bl2  blb2 sel_off sel_on dl dlb vdd vss column_mux
 
 Cdl   dl  vss 20f
 Cdlb  dlb vss 20f
-Xsa   dl  dlb sae dout vdd vss sense_amp
+Xsa   dl  dlb sae pre_n dout vdd vss sense_amp
 
 Xload dout vss vss vdd vdd dout_load sky130_fd_sc_hd__buf_2
 Cdout dout vss 10f

@@ -71,28 +71,28 @@ Xcol15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre
 
 * data-line periphery of each pair, idle
 Xwrite0 off off dl0 dlb0 vdd 0 write_driver
-Xsense0 dl0 dlb0 off dout0 vdd 0 sense_amp
+Xsense0 dl0 dlb0 off pre_n dout0 vdd 0 sense_amp
 Xnext0 dout0 0 0 vdd vdd next0 sky130_fd_sc_hd__buf_1
 Xwrite1 off off dl1 dlb1 vdd 0 write_driver
-Xsense1 dl1 dlb1 off dout1 vdd 0 sense_amp
+Xsense1 dl1 dlb1 off pre_n dout1 vdd 0 sense_amp
 Xnext1 dout1 0 0 vdd vdd next1 sky130_fd_sc_hd__buf_1
 Xwrite2 off off dl2 dlb2 vdd 0 write_driver
-Xsense2 dl2 dlb2 off dout2 vdd 0 sense_amp
+Xsense2 dl2 dlb2 off pre_n dout2 vdd 0 sense_amp
 Xnext2 dout2 0 0 vdd vdd next2 sky130_fd_sc_hd__buf_1
 Xwrite3 off off dl3 dlb3 vdd 0 write_driver
-Xsense3 dl3 dlb3 off dout3 vdd 0 sense_amp
+Xsense3 dl3 dlb3 off pre_n dout3 vdd 0 sense_amp
 Xnext3 dout3 0 0 vdd vdd next3 sky130_fd_sc_hd__buf_1
 Xwrite4 off off dl4 dlb4 vdd 0 write_driver
-Xsense4 dl4 dlb4 off dout4 vdd 0 sense_amp
+Xsense4 dl4 dlb4 off pre_n dout4 vdd 0 sense_amp
 Xnext4 dout4 0 0 vdd vdd next4 sky130_fd_sc_hd__buf_1
 Xwrite5 off off dl5 dlb5 vdd 0 write_driver
-Xsense5 dl5 dlb5 off dout5 vdd 0 sense_amp
+Xsense5 dl5 dlb5 off pre_n dout5 vdd 0 sense_amp
 Xnext5 dout5 0 0 vdd vdd next5 sky130_fd_sc_hd__buf_1
 Xwrite6 off off dl6 dlb6 vdd 0 write_driver
-Xsense6 dl6 dlb6 off dout6 vdd 0 sense_amp
+Xsense6 dl6 dlb6 off pre_n dout6 vdd 0 sense_amp
 Xnext6 dout6 0 0 vdd vdd next6 sky130_fd_sc_hd__buf_1
 Xwrite7 off off dl7 dlb7 vdd 0 write_driver
-Xsense7 dl7 dlb7 off dout7 vdd 0 sense_amp
+Xsense7 dl7 dlb7 off pre_n dout7 vdd 0 sense_amp
 Xnext7 dout7 0 0 vdd vdd next7 sky130_fd_sc_hd__buf_1
 
 * Nothing moves after the first nanoseconds, so ngspice's own step serves.

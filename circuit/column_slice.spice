@@ -16,5 +16,5 @@
 Xcore wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + pre_n sel sel_n bl blb dl dlb vdd vss column_core
 Xwrite din wd_en dl dlb vdd vss write_driver
-Xsense dl dlb sae dout vdd vss sense_amp
+Xsense dl dlb sae pre_n dout vdd vss sense_amp
 .ends column_slice

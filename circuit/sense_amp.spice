@@ -1,17 +1,44 @@
 * -----------------------------------------------------------------------------
-* sense_amp.spice  Latch sense amplifier with clocked output latch
+* sense_amp.spice  Latch sense amplifier with local enable buffer
 * -----------------------------------------------------------------------------
 * Threshold sigma per device follows the kit's mismatch expression for the
 * 01v8 devices. The input pair sets the offset, the loads and isolation add
 * well under 1 mV because they conduct only after the pair has decided.
 
-.subckt sense_amp dl dlb sae dout vdd vss
+.subckt sense_amp dl dlb sae pre_n dout vdd vss
 
-* isolation, open while sae is low
-* 1 um adds 0.2 mV sigma, and a discharged sense node is back within 0.5 mV of
-* its data line 3.5 ns after sae falls at ss, -40 C, 1.45 V
-XPIL  dl      sae     sense   vdd  sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
-XPIR  dlb     sae     sense_b vdd  sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+* data-line precharge and equaliser
+* The bitline precharge reaches the data lines only through the selected mux
+* leg, which left them up to 69 mV apart at the next access. 0.84 um brings
+* 25 fF of data line and sense node back within 1 mV in the low phase.
+XPDL  dl      pre_n   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPDLB dlb     pre_n   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPEQ  dl      pre_n   dlb     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* local enable buffer
+* sae is a long line with a slow edge. iso turns the isolation off with a
+* sharp edge, and the tail follows two stages later through the NOR, so the
+* latch never conducts into the data lines. On the falling edge the NOR and
+* iso switch in the same stage.
+XPB1  sae_b   sae     vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNB1  sae_b   sae     vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* two isolation gates and the inverter below, about 5 fF
+XPB2  iso     sae_b   vdd     vdd  sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58
+XNB2  iso     sae_b   vss     vss  sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+XPB3  iso_b   iso     vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNB3  iso_b   iso     vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* tail_en = sae and not iso_b, into the 3 um tail
+* The buffer is kept small: at the first sizes it drew 0.16 pC a read in each
+* slice, mostly while the slow sae line held its first stage half on.
+XPB4  nor_m   sae_b   vdd     vdd  sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58
+XPB5  tail_en iso_b   nor_m   vdd  sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58
+XNB4  tail_en sae_b   vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNB5  tail_en iso_b   vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* isolation, open while iso is low
+* 1 um adds 0.2 mV sigma
+XPIL  dl      iso     sense   vdd  sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+XPIR  dlb     iso     sense_b vdd  sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 
 * input pair
 * 4/0.3 gives 4.0 mV each and 5.6 mV for the pair, W/L 13 for a fast decision
@@ -24,8 +51,7 @@ XPL   sense   sense_b vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29
 XPR   sense_b sense   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 
 * tail
-* 3 um, a larger tail gains little because the sae edge sets the start
-XNT   tail    sae     vss     vss  sky130_fd_pr__nfet_01v8 w=3.0  l=0.15 ad=0.87   as=0.87   pd=6.58 ps=6.58
+XNT   tail    tail_en vss     vss  sky130_fd_pr__nfet_01v8 w=3.0  l=0.15 ad=0.87   as=0.87   pd=6.58 ps=6.58
 
 * sense node inverters
 * trip near vdd/2, the winning node dips to about vdd/2 on small splits and
@@ -36,9 +62,10 @@ XNIR  fall_b  sense_b vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 XPIR2 fall_b  sense_b vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * set and reset stacks
-* The stacks are gated by sae, so a data line pulled low by a write with sae
-* low cannot reach dout.
-XNSE  stack   sae     vss     vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58 ps=3.58
+* The stacks open with the isolation, so a data line pulled low by a write
+* with sae low cannot reach dout. Gated by tail_en, whose edge is slow, they
+* held dout back by 0.3 ns at ss, -40 C, 1.71 V.
+XNSE  stack   iso     vss     vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58 ps=3.58
 XNSET hold_b  fall_b  stack   vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58 ps=3.58
 XNRST hold    fall    stack   vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58 ps=3.58
 

@@ -174,7 +174,9 @@ proc taprow {} {
 # its gate down, on metal 2 stubs, to metal 3 tracks in the channels between
 # the rows. A channel holds the gate tracks of the row above it over the drain
 # and source tracks of the row below, so no two stubs meet. Nets with more than
-# one track are joined by metal 4 risers that run over the rows.
+# one track are joined by metal 4 risers that run over the rows. A row named
+# block is drawn by its own procedure, which lists the nets it takes from the
+# channel above it and its extent about its centre line.
 
 set rows {
     pfet {
@@ -186,8 +188,8 @@ set rows {
     }
     pfet {
         tap
-        {0.84 0.15 bl      sel_n   dl}
-        {0.84 0.15 dlb     sel_n   blb}
+        {1.68 0.15 bl      sel_n   dl}
+        {1.68 0.15 dlb     sel_n   blb}
         {0.84 0.15 vdd     din     din_b}
         tap
     }
@@ -208,35 +210,31 @@ set rows {
     }
     pfet {
         tap
-        {1.0  0.15 dl      sae     sense}
-        {1.0  0.15 sense_b sae     dlb}
+        {0.84 0.15 vdd     pre_n   dl}
+        {0.42 0.15 dl      pre_n   dlb}
+        {0.84 0.15 dlb     pre_n   vdd}
         tap
     }
     pfet {
         tap
-        {dummy 1.0 0.15}
-        {1.0  0.15 vdd     sense_b sense}
-        {1.0  0.15 sense_b sense   vdd}
-        {dummy 1.0 0.15}
+        {0.84 0.15 vdd     sae     sae_b}
+        {2.0  0.15 iso     sae_b   vdd}
+        {0.84 0.15 vdd     iso     iso_b}
+        {2.0  0.15 vdd     sae_b   nor_m}
+        {2.0  0.15 nor_m   iso_b   tail_en}
         tap
     }
     nfet {
         tap
-        {dummy 4.0 0.3}
-        {4.0  0.3  sense   sense_b tail}
-        {4.0  0.3  tail    sense   sense_b}
-        {dummy 4.0 0.3}
-        tap
-    }
-    nfet {
-        tap
-        {3.0  0.15 tail    sae     vss}
+        {0.42 0.15 vss     sae     sae_b}
+        {1.0  0.15 iso     sae_b   vss}
+        {0.42 0.15 vss     iso     iso_b}
+        {0.42 0.15 tail_en sae_b   vss}
+        {0.42 0.15 vss     iso_b   tail_en}
         tap
     }
     pfet {
         tap
-        {0.84 0.15 vdd     sense   fall}
-        {0.84 0.15 fall_b  sense_b vdd}
         {0.42 0.15 vdd     hold_b  hold}
         {0.84 0.15 hold_b  hold    vdd}
         {1.68 0.15 vdd     hold_b  dout}
@@ -244,10 +242,8 @@ set rows {
     }
     nfet {
         tap
-        {0.42 0.15 fall    sense   vss}
-        {0.42 0.15 vss     sense_b fall_b}
         {1.5  0.15 hold_b  fall_b  stack}
-        {1.5  0.15 stack   sae     vss}
+        {1.5  0.15 stack   iso     vss}
         {1.5  0.15 stack   fall    hold}
         tap
     }
@@ -258,10 +254,10 @@ set rows {
         {0.84 0.15 vss     hold_b  dout}
         tap
     }
+    block sense_amp
 }
 
 set track_pitch 0.64
-set sense_block {vss sense sense_b vss}
 set row_start   0.5
 
 # element x positions, diffusions 0.3 apart
@@ -347,7 +343,11 @@ proc periphery {top} {
     set placements {}
     foreach {kind elements} $rows {
         lappend kinds $kind
-        lappend placements [place_row $kind $elements]
+        if {$kind eq "block"} {
+            lappend placements $elements
+        } else {
+            lappend placements [place_row $kind $elements]
+        }
     }
     set count [llength $kinds]
 
@@ -357,7 +357,15 @@ proc periphery {top} {
     set centres {}
     for {set channel 0} {$channel <= $count} {incr channel} {
         set lower {}
-        if {$channel < $count} {set lower [end_nets [lindex $placements $channel]]}
+        if {$channel < $count} {
+            set kind [lindex $kinds $channel]
+            set placed [lindex $placements $channel]
+            if {$kind eq "block"} {
+                set lower [set ::${placed}_nets]
+            } else {
+                set lower [end_nets $placed]
+            }
+        }
 
         # one net of both groups may share the track between them
         set shared {}
@@ -380,9 +388,16 @@ proc periphery {top} {
         }
         if {$channel == $count} break
 
+        # a drawn block takes its own extent and brings no gate nets down
+        if {$kind eq "block"} {
+            set centre [expr {$y + $track_pitch - [set ::${placed}_high] - 0.25}]
+            lappend centres $centre
+            set y [expr {$centre - [set ::${placed}_low] - 0.25}]
+            set upper {}
+            continue
+        }
+
         # row below, its drain and source vias under the lowest track
-        set kind [lindex $kinds $channel]
-        set placed [lindex $placements $channel]
         set high 0.16
         set low 0.16
         foreach entry $placed {
@@ -408,6 +423,11 @@ proc periphery {top} {
     set channel 0
     foreach kind $kinds placed $placements centre $centres {
         set below [expr {$channel + 1}]
+        if {$kind eq "block"} {
+            $placed $centre $channel
+            incr channel
+            continue
+        }
         foreach entry $placed {
             set x [lindex $entry 0]
             switch [lindex $entry 1] {
@@ -468,73 +488,28 @@ proc periphery {top} {
     }
 
     # metal 4 risers for nets with more than one track, sharing a column
-    # where their ends are 0.3 um apart. The sense amplifier's two nodes rise
-    # side by side between two vss shields, a mirror pair: on the first
-    # drawing sense ran beside the vdd riser and sense_b beside the sae riser
-    # (3.8 fF against 0.3 fF), and reads of 1 were lost at fs, -40 C.
-    global sense_block
+    # where their ends are 0.3 um apart
     set spans {}
-    set block_keys {}
     foreach net [lsort -unique [lmap key [array names track_net] {set track_net($key)}]] {
         set keys [lsearch -all -inline -glob [array names track_net] */$net]
         if {[llength $keys] < 2} continue
         set ys [lmap key $keys {set track_y($key)}]
-        set span [list [tcl::mathfunc::max {*}$ys] [tcl::mathfunc::min {*}$ys] $keys]
-        # a shield net appears twice in the block, a sense node once
-        if {[llength [lsearch -all -exact $sense_block $net]] == 1} {
-            lappend block_keys $net $span
-        } else {
-            lappend spans [concat $span [list [list $net]]]
-        }
+        lappend spans [list [tcl::mathfunc::max {*}$ys] [tcl::mathfunc::min {*}$ys] $keys]
     }
-    set highs [lmap {net span} $block_keys {lindex $span 0}]
-    set lows  [lmap {net span} $block_keys {lindex $span 1}]
-    lappend spans [list [tcl::mathfunc::max {*}$highs] [tcl::mathfunc::min {*}$lows] {} $sense_block]
     set column_floor {}
     foreach span [lsort -real -decreasing -index 0 $spans] {
-        lassign $span high low keys nets
-        # first run of free columns as wide as the span's nets
-        set width [llength $nets]
+        lassign $span high low keys
         set column 0
-        while 1 {
-            set free 1
-            for {set c $column} {$c < $column + $width} {incr c} {
-                if {$c < [llength $column_floor] && [lindex $column_floor $c] < $high + 0.64 - 1e-6} {
-                    set free 0
-                }
-            }
-            if {$free} break
+        while {$column < [llength $column_floor] && [lindex $column_floor $column] < $high + 0.64 - 1e-6} {
             incr column
         }
-        foreach net $nets {
-            while {[llength $column_floor] <= $column} {lappend column_floor 1e9}
-            lset column_floor $column $low
-            set x [expr {$row_start + 0.3 + $column * $track_pitch}]
-            incr column
-            if {$width == 1} {
-                set net_high $high
-                set net_low $low
-                set net_keys $keys
-            } elseif {[dict exists $block_keys $net]} {
-                lassign [dict get $block_keys $net] net_high net_low net_keys
-            } else {
-                # shield over the whole block, tied to every track of its net
-                # that it crosses
-                set net_high $high
-                set net_low $low
-                set net_keys {}
-                foreach key [array names track_net] {
-                    if {$track_net($key) eq $net && $track_y($key) <= $high && $track_y($key) >= $low} {
-                        lappend net_keys $key
-                    }
-                }
-                if {$net_keys eq {}} {error "shield $net at x $x crosses no track of its net"}
-            }
-            rect m4 [expr {$x - 0.17}] [expr {$net_low - 0.17}] [expr {$x + 0.17}] [expr {$net_high + 0.17}]
-            foreach key $net_keys {
-                via3 $x $track_y($key)
-                lappend track_x($key) $x
-            }
+        if {$column == [llength $column_floor]} {lappend column_floor 0}
+        lset column_floor $column $low
+        set x [expr {$row_start + 0.3 + $column * $track_pitch}]
+        rect m4 [expr {$x - 0.17}] [expr {$low - 0.17}] [expr {$x + 0.17}] [expr {$high + 0.17}]
+        foreach key $keys {
+            via3 $x $track_y($key)
+            lappend track_x($key) $x
         }
     }
 
@@ -546,6 +521,138 @@ proc periphery {top} {
         set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 0.2, $x1 + 0.72)}]
         rect m3 $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
     }
+}
+
+# =============================================================================
+# Sense amplifier
+# =============================================================================
+# The latch is drawn as a mirror image about the slice centre, so both sense
+# nodes meet the same wiring. From the top: isolation, loads with the sense
+# node inverters outside them, the input pair with the inverter NFETs, and
+# the tail turned across the axis. The sense nodes stay on li, metal 1 and
+# short metal 2 straps, and reach no channel track. The block is the
+# lowest row, so no riser passes over it.
+
+set sense_axis 3.7
+set sense_amp_nets {dl dlb iso tail_en fall fall_b vdd vss}
+set sense_amp_high 1.0
+set sense_amp_low  9.65
+
+# x at a distance from the axis, side -1 left and 1 right
+proc at {side u} {
+    global sense_axis
+    expr {$sense_axis + $side * $u}
+}
+
+proc side_rect {layer side u1 y1 u2 y2} {
+    set x1 [at $side $u1]
+    set x2 [at $side $u2]
+    rect $layer [expr {min($x1, $x2)}] $y1 [expr {max($x1, $x2)}] $y2
+}
+
+proc sense_amp {centre channel} {
+    global sense_axis
+    set axis  $sense_axis
+    set iso_y $centre
+    set load_y [expr {$iso_y - 2.2}]
+    set pair_y [expr {$load_y - 3.65}]
+    set tail_y [expr {$pair_y - 2.95}]
+    set upper  [expr {$load_y - 0.82}]
+    set lower  [expr {$upper - 0.45}]
+
+    # well, supply bars and isolation gate
+    rect nwell [expr {$axis - 3.45}] [expr {$load_y - 1.0}] [expr {$axis + 3.45}] [expr {$iso_y + 1.0}]
+    rect m1 [expr {$axis - 2.77}] [expr {$load_y + 0.705}] [expr {$axis + 2.77}] [expr {$load_y + 0.935}]
+    rect m1 [expr {$axis - 1.175}] [expr {$iso_y + 0.705}] [expr {$axis + 1.175}] [expr {$iso_y + 0.935}]
+    via1 $axis [expr {$iso_y + 0.82}] h v
+    stub $axis [expr {$iso_y + 0.82}] $channel/end/iso
+
+    foreach side {-1 1} data {dl dlb} out {fall fall_b} {
+
+        # isolation
+        mosfet pfet 1.0 0.15 [at $side 1.03] $iso_y
+        mcon [at $side 1.03] [expr {$iso_y + 0.82}]
+        via1 [at $side 1.25] [expr {$iso_y + 0.3}] v v
+        stub [at $side 1.25] [expr {$iso_y + 0.3}] $channel/end/$data
+
+        # well tap
+        tap nsd [at $side 2.2] $iso_y
+        side_rect m1 $side 2.04 [expr {$load_y + 0.82}] 2.36 $iso_y
+        stub [at $side 2.2] $iso_y $channel/end/vdd
+
+        # load, dummy and inverter PFET
+        mosfet pfet 1.0  0.15 [at $side 0.59]  $load_y
+        mosfet pfet 1.0  0.15 [at $side 1.77]  $load_y
+        mosfet pfet 0.84 0.15 [at $side 2.875] $load_y
+        foreach u {0.37 1.55 1.99 2.655} {
+            side_rect m1 $side [expr {$u - 0.115}] [expr {$load_y + 0.35}] [expr {$u + 0.115}] [expr {$load_y + 0.82}]
+        }
+        mcon [at $side 1.77] [expr {$load_y + 0.82}]
+
+        # input device, dummy and inverter NFET
+        set inverter_y [expr {$pair_y + 1.75}]
+        mosfet nfet 4.0  0.3  [at $side 0.59]  $pair_y
+        mosfet nfet 4.0  0.3  [at $side 1.77]  $pair_y
+        mosfet nfet 0.42 0.15 [at $side 2.875] $inverter_y
+        foreach u {1.475 2.065} {
+            side_rect m1 $side [expr {$u - 0.115}] [expr {$pair_y - 2.275}] [expr {$u + 0.115}] [expr {$pair_y - 1.9}]
+        }
+        side_rect m1 $side 1.36 [expr {$pair_y - 2.39}] 2.77 [expr {$pair_y - 2.16}]
+        side_rect m1 $side 2.54 [expr {$pair_y - 2.275}] 2.77 $inverter_y
+        mcon [at $side 1.77] [expr {$pair_y - 2.275}]
+
+        # gate columns
+        side_rect li $side 0.505 [expr {$pair_y + 2.275}] 0.675 [expr {$load_y - 0.82}]
+        side_rect li $side 2.79  [expr {$inverter_y + 0.485}] 2.96  [expr {$load_y - 0.74}]
+
+        # sense node strap
+        via1 [at $side 0.81]  [expr {$iso_y - 0.25}] v v
+        via1 [at $side 0.81]  $load_y v v
+        via1 [at $side 0.81]  $upper h v
+        via1 [at $side 0.885] [expr {$pair_y + 1.0}] v v
+        side_rect m2 $side 0.68 [expr {$pair_y + 0.84}] 1.015 [expr {$iso_y - 0.09}]
+
+        # node to its own inverter
+        side_rect m1 $side 0.4 [expr {$upper - 0.13}] 3.02 [expr {$upper + 0.13}]
+        mcon [at $side 2.875] $upper
+
+        # inverter output
+        via1 [at $side 3.095] $inverter_y v v
+        via1 [at $side 3.095] $load_y v v
+        stub [at $side 3.095] $inverter_y $channel/end/$out
+
+        # tail enable, at both ends of the turned gate
+        patch mcon [at $side 1.775] $tail_y 0.17
+        via1 [at $side 1.775] $tail_y v v
+        stub [at $side 1.775] $tail_y $channel/end/tail_en
+
+        # substrate tap
+        set tap_y [expr {$tail_y - 0.6}]
+        tap psd [at $side 2.65] $tap_y
+        via1 [at $side 2.65] [expr {$pair_y - 2.275}] h v
+        stub [at $side 2.65] $tap_y $channel/end/vss
+    }
+
+    # cross-coupling
+    # Each node runs on the upper wire on its own side and on the lower wire on
+    # the far side, so both see the rows above and below alike. sense turns down
+    # on metal 1 at the axis and sense_b bridges it on metal 2.
+    rect m1 [expr {$axis - 0.4}] [expr {$upper - 0.13}] [expr {$axis + 0.08}] [expr {$upper + 0.13}]
+    rect m1 [expr {$axis - 0.08}] [expr {$lower - 0.115}] [expr {$axis + 0.08}] [expr {$upper + 0.13}]
+    rect m1 [expr {$axis - 0.08}] [expr {$lower - 0.115}] [expr {$axis + 0.735}] [expr {$lower + 0.115}]
+    mcon [expr {$axis + 0.59}] $lower
+    via1 [expr {$axis + 0.4}] $upper h v
+    via1 [expr {$axis - 0.4}] $lower v v
+    rect m2 [expr {$axis - 0.53}] [expr {$lower - 0.16}] [expr {$axis + 0.53}] [expr {$lower + 0.13}]
+    rect m2 [expr {$axis + 0.27}] [expr {$lower - 0.16}] [expr {$axis + 0.53}] [expr {$upper + 0.16}]
+    rect m1 [expr {$axis - 0.735}] [expr {$lower - 0.115}] [expr {$axis - 0.27}] [expr {$lower + 0.115}]
+    mcon [expr {$axis - 0.59}] $lower
+
+    # tail
+    mosfet nfet 3.0 0.15 $axis $tail_y 90
+    rect m1 [expr {$axis - 0.41}] [expr {$tail_y + 0.105}] [expr {$axis + 0.41}] [expr {$pair_y - 1.9}]
+    rect m1 [expr {$axis - 1.4}] [expr {$tail_y - 0.6}] [expr {$axis + 1.4}] [expr {$tail_y - 0.3}]
+    rect m1 [expr {$axis - 2.65}] [expr {$tail_y - 0.715}] [expr {$axis + 2.65}] [expr {$tail_y - 0.485}]
 }
 
 # =============================================================================

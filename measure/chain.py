@@ -95,7 +95,8 @@ def judge(columns):
             raise waves.WaveError(f"{name}: {error}") from None
 
     found = {name: [] for name in ("launch_to_wl_en", "wl_en_rise", "pre_off_to_pre_n", "pre_n_rise",
-                                   "wl_en_to_sae", "sae_rise", "wl_en_to_wd_en", "wd_en_rise")}
+                                   "wl_en_to_sae", "sae_rise", "wl_en_to_wd_en", "wd_en_rise",
+                                   "wl_en_read_open", "wl_en_write_open")}
     for launch, begin, end in access_windows(time, columns["launch"], vdd):
         enable = rise("wl_en", begin, end)
         found["launch_to_wl_en"].append(enable - launch)
@@ -110,6 +111,11 @@ def judge(columns):
             state = "both" if reading else "neither"
             raise waves.WaveError(f"{state} of sense_on and write_on high as wl_en rises at {enable:.4g} s")
         line = "sae" if reading else "wd_en"
+        try:
+            closed = waves.first_crossing(time, columns["wl_en"], vdd / 2, False, enable, end)
+        except waves.WaveError as error:
+            raise waves.WaveError(f"wl_en: {error}") from None
+        found["wl_en_read_open" if reading else "wl_en_write_open"].append(closed - enable)
         fired = rise(line, begin, end)
         found[f"wl_en_to_{line}"].append(fired - enable)
         found[f"{line}_rise"].append(edge(line, fired))

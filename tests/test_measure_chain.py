@@ -18,7 +18,7 @@ MODEL_CASES = Path(__file__).parent / "cases" / "model"
 
 # delays and 10-90% rises in ns; line is sae in a read and wd_en in a write
 READ = {"kind": "read", "enable": 0.6, "enable_rise": 0.16, "precharge": 0.25, "precharge_rise": 0.24,
-        "line": 0.5, "line_rise": 0.36, "wait": 0.2, "enable_top": VDD}
+        "line": 0.5, "line_rise": 0.36, "wait": 0.2, "enable_top": VDD, "open": None}
 WRITE = {**READ, "kind": "write", "line": 0.15, "line_rise": 0.12}
 # pre_off leads launch, as the phases can in the bench
 PHASE_LEAD = 0.03
@@ -37,7 +37,7 @@ def chain_columns(accesses):
         edge = wf.edge(index)
         close = edge + wf.PERIOD / 2
         enable = edge + access["enable"] * NS
-        enable_fall = close + 0.1 * NS
+        enable_fall = close + 0.1 * NS if access["open"] is None else enable + access["open"] * NS
         phases = ["launch", "pre_off", "sense_on" if access["kind"] == "read" else "write_on"]
         if access["kind"] == "both":
             phases[2:] = ["sense_on", "write_on"]
@@ -48,7 +48,7 @@ def chain_columns(accesses):
         cross(signals["wl_en"], enable, access["enable_top"], access["enable_rise"] * NS)
         cross(signals["wl_en"], enable_fall, 0.0)
         cross(signals["pre_n"], edge + access["precharge"] * NS, VDD, access["precharge_rise"] * NS)
-        cross(signals["pre_n"], enable_fall + access["wait"] * NS, 0.0)
+        cross(signals["pre_n"], close + 0.1 * NS + access["wait"] * NS, 0.0)
         line = "wd_en" if access["kind"] == "write" else "sae"
         if access["line"] is not None:
             cross(signals[line], enable + access["line"] * NS, VDD, access["line_rise"] * NS)
@@ -73,7 +73,8 @@ def test_known_figures():
     found = chain.judge(chain_columns([READ, WRITE]))
     expected = {"launch_to_wl_en_ns": 0.6, "wl_en_rise_ns": 0.16, "pre_off_to_pre_n_ns": 0.28,
                 "pre_n_rise_ns": 0.24, "wl_en_to_sae_ns": 0.5, "sae_rise_ns": 0.36,
-                "wl_en_to_wd_en_ns": 0.15, "wd_en_rise_ns": 0.12, "precharge_wait_ns": 0.2}
+                "wl_en_to_wd_en_ns": 0.15, "wd_en_rise_ns": 0.12, "precharge_wait_ns": 0.2,
+                "wl_en_read_open_ns": 4.5, "wl_en_write_open_ns": 4.5}
     assert set(found) == set(expected)
     for name, value in expected.items():
         assert found[name] == pytest.approx(value, abs=2e-3), name
@@ -96,6 +97,17 @@ def test_worst_over_accesses_either_way(accesses):
     assert found["wl_en_to_wd_en_ns"] == pytest.approx(0.18, abs=2e-3)
     assert found["wd_en_rise_ns"] == pytest.approx(0.12, abs=2e-3)
     assert found["precharge_wait_ns"] == pytest.approx(0.2, abs=2e-3)
+
+
+@pytest.mark.parametrize("opens", [(0.4, 0.9), (0.9, 0.4)])
+def test_wordline_enable_ended_by_the_chain(opens):
+    read_open, write_open = opens
+    columns = chain_columns([{**READ, "open": read_open}, {**WRITE, "open": write_open}])
+    found = chain.judge(columns)
+    assert found["wl_en_read_open_ns"] == pytest.approx(read_open, abs=2e-3)
+    assert found["wl_en_write_open_ns"] == pytest.approx(write_open, abs=2e-3)
+    # pre_n still falls 0.3 ns after the falling clock edge, 5.3 ns into the cycle
+    assert found["precharge_wait_ns"] == pytest.approx(4.7 - max(opens), abs=2e-3)
 
 
 def test_rise_time_of_a_plain_ramp():
@@ -190,7 +202,7 @@ def test_command_prints_each_figure(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(chain, "simulate", lambda corner: path)
     assert chain.main(environment(tmp_path, MODEL_CASES / "slice.spice")) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert len(printed) == 9
+    assert len(printed) == 11
     assert float(printed["wl_en_to_sae_ns"]) == pytest.approx(0.5, abs=2e-3)
 
 
