@@ -13,8 +13,6 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
-
 from measure import access, sequence, waves
 from model import ModelError, decks, fit
 
@@ -37,18 +35,11 @@ PORT_BUFFER = "sky130_fd_sc_hd__buf_2"
 PHASES = ("launch", "pre_off", "wl_on", "sense_on", "write_on")
 WIRES = {"c_sae_wire": "sae", "c_pre_wire": "pre_n", "c_wd_wire": "wd_en", "c_wl_wire": "wl0"}
 
-# splits aimed at by the first three sense gaps, as shares of the split at
-# the macro's own gap, and the largest aimed split as a share of the largest
-# split that the first read reaches
-SPLIT_TARGETS = (0.5, 0.75, 1.5)
-SPLIT_CEILING = 0.95
+# wordline times gap1 to gap4 of the column reads, as shares of the macro's
+# own read wordline. gap4 also sets dout in cycle 3.
+OPEN_SHARES = (0.5, 0.75, 1.5, 1.0)
 # split of the model's resolution law at which it takes T_RESOLVE (V)
 SPLIT_REFERENCE = 0.2
-# precharge and row source edges in each column deck cycle (s), as t_pre
-# and t_row in the deck. sense_on may lead the row edge, since sae passes
-# the chain's gate and line driver after it.
-PRECHARGE_EDGE = 0.5e-9
-ROW_EDGE = 1.5e-9
 # column deck cycles: (cycle, wordline, bit read)
 SENSE_READS = [(cycle, "wl15" if cycle % 2 == 0 else "wl0", 1 if cycle % 2 == 0 else 0)
                for cycle in range(4, 12)]
@@ -122,6 +113,15 @@ def check_port_buffers():
                          f"than the chain decks' {PORT_BUFFER}")
 
 
+def read_wordline(found, mode):
+    """ns from the wordline's half-rise to its half-fall in the macro's read."""
+    sense = found["t_sense_low" if mode else "t_sense_fast"]
+    duration = sense + found["t_wordline_off"] - found["t_wordline"]
+    if not duration > 0:
+        raise ModelError(f"the read wordline would close {-duration:.3g} ns before it opens")
+    return duration
+
+
 def characterise(corner):
     """Fitted parameters of the model at this corner, and the sense points."""
     loads = slice_loads(corner.netlist, WIRES)
@@ -136,15 +136,14 @@ def characterise(corner):
     check_port_buffers()
     for mode, key in ((0, "t_sense_fast"), (1, "t_sense_low")):
         table = block(corner, f"timing_mode{mode}", "timing.txt", {**loads, "chain_mode": mode}, "timing")
-        columns = waves.load(table)
-        delays = fit.chain_delays(columns, window)
+        delays = fit.chain_delays(waves.load(table), window)
         found[key] = delays["t_sense"]
         if mode == corner.mode:
-            found["t_replica"] = delays["t_replica"]
+            found.update({name: delays[name] for name in ("t_replica", "t_sae", "t_write")})
 
     # decoder and wordline
     columns = waves.load(block(corner, "wordline", "wordline.txt", loads))
-    found["t_wordline"] = fit.wordline_delay(columns, window)
+    found.update(fit.wordline_delays(columns, window))
 
     # cell current and bitline capacitance
     columns = waves.load(block(corner, "bitcell", "bitcell.txt", {}))
@@ -152,33 +151,22 @@ def characterise(corner):
     columns = fit.load_sweep(block(corner, "bitline", "bitline.txt", {}), ["capacitance"])
     found["c_bitline"] = fit.capacitance(columns)
 
-    # sense resolution near the split at the macro's own gap
+    # sense resolution near the split of the macro's own read
     # The resolution law holds only over a limited range of splits, so the
-    # aimed splits bracket the one that the macro sees rather than span the
-    # rail.
-    gap = found["t_sense_low" if corner.mode else "t_sense_fast"] - found["t_wordline"]
-    if not gap > 0:
-        raise ModelError(f"sae rises {-gap:.3g} ns before the wordline")
-    span = 0.1 * corner.period + 1e-9
-    first = {"cycles": 4, "pace_span": 1e-9 * gap + span,
-             **{f"gap{index}": 1e-9 * (found["t_wordline"] + gap) for index in range(1, 5)}}
-    columns = waves.load(block(corner, "column_locate", "column.txt", {**loads, **first}, "column"))
-    row_edge = 3 * corner.period + ROW_EDGE
-    edges = fit.locate(columns, corner.period, 3, "wl0", row_edge, row_edge + first["gap4"])
-    expected = fit.split_after(edges, gap)
-    ceiling = SPLIT_CEILING * float(np.max(edges["split"]))
-    aimed = [fit.gap_for(edges, min(share * expected, ceiling)) for share in SPLIT_TARGETS] + [gap]
-    delays = [edges["wordline"] + target - edges["sae"] for target in aimed]
-    if min(delays) <= 1e9 * (PRECHARGE_EDGE - ROW_EDGE):
-        raise ModelError(f"sae would need to rise {-min(delays):.3g} ns before the row edge, "
-                         "before precharge ends")
-    second = {"cycles": 12, "pace_span": 1e-9 * (edges["wordline"] + max(aimed)) + span,
-              **{f"gap{index + 1}": 1e-9 * delay for index, delay in enumerate(delays)}}
-    columns = waves.load(block(corner, "column", "column.txt", {**loads, **second}))
+    # wordline times bracket the macro's rather than span the rail.
+    duration = read_wordline(found, corner.mode)
+    gaps = [1e-9 * share * duration for share in OPEN_SHARES]
+    span = 0.1 * corner.period + 1.5e-9
+    parameters = {"cycles": 12, "pace_span": max(gaps) + span,
+                  **{f"gap{index + 1}": gap for index, gap in enumerate(gaps)}}
+    columns = waves.load(block(corner, "column", "column.txt", {**loads, **parameters}))
     points = fit.sense_points(columns, corner.period, SENSE_READS)
     found.update(fit.resolve_fit(points, SPLIT_REFERENCE, corner.vdd))
-    found["column_slope"] = edges["slope"]
-    found["column_onset"] = edges["onset"]
+    line = fit.split_line(points)
+    found["column_slope"] = line["slope"]
+    found["column_onset"] = line["onset"]
+    found["k_sense"] = fit.sense_share(line["slope"], found["i_read"], found["c_bitline"])
+    found["read_wordline"] = duration
     return found, points
 
 
@@ -188,8 +176,9 @@ def characterise(corner):
 
 PLUSARGS = {
     "T_LAUNCH": "t_launch", "T_PHASE": "t_phase", "T_REPLICA": "t_replica", "T_WORDLINE": "t_wordline",
-    "I_READ_UA": "i_read", "C_BITLINE_FF": "c_bitline", "T_SENSE_FAST": "t_sense_fast",
-    "T_SENSE_LOW": "t_sense_low", "T_RESOLVE_RISE": "t_resolve_rise", "T_RESOLVE_FALL": "t_resolve_fall",
+    "T_WORDLINE_OFF": "t_wordline_off", "I_READ_UA": "i_read", "C_BITLINE_FF": "c_bitline",
+    "K_SENSE": "k_sense", "T_SENSE_FAST": "t_sense_fast", "T_SENSE_LOW": "t_sense_low", "T_SAE": "t_sae",
+    "T_WRITE": "t_write", "T_RESOLVE_RISE": "t_resolve_rise", "T_RESOLVE_FALL": "t_resolve_fall",
     "TAU_RESOLVE": "tau_resolve", "V_SPLIT_REF": "v_split_ref", "VDD": "vdd",
 }
 
@@ -299,19 +288,22 @@ def run_model(folder, found, mode, kit):
 # -----------------------------------------------------------------------------
 
 def macro_names():
-    names = ["vdd", "clk", "sae"]
+    names = ["vdd", "clk", "wl0", "wl15"]
     for bit in range(sequence.BITS):
-        names += [f"dout{bit}", *access.data_line_names(bit)]
+        names += [f"dout{bit}", *access.data_line_names(bit), *access.slice_names(bit).values()]
     return names
 
 
 def macro_reads(columns, cycles):
-    """Worst access and least split of the counted reads on the transistors."""
+    """Worst access, and least split at the sense nodes and on the bitlines,
+    of the counted reads on the transistors."""
     vdd, edges, period = waves.cycle_edges(columns, len(cycles))
-    rising, falling, splits = access.counted_reads(columns, cycles, vdd, edges, period)
-    if not splits:
+    rising, falling, reads = access.counted_reads(columns, cycles, vdd, edges, period)
+    if not reads:
         raise waves.WaveError("the sequence holds no counted access")
-    return {"access_ns": 1e9 * max(rising + falling), "split_mv": 1e3 * min(splits)}
+    return {"access_ns": 1e9 * max(rising + falling),
+            "split_mv": 1e3 * access.worst(reads, "sense", min),
+            "bitline_split_mv": 1e3 * access.worst(reads, "bit", min)}
 
 
 def run_macro(corner):
@@ -330,11 +322,14 @@ def run_macro(corner):
 
 FIGURES = [
     ("t_launch_ns", "t_launch"), ("t_launch_spread_ns", "t_launch_spread"), ("t_phase_ns", "t_phase"),
-    ("t_replica_ns", "t_replica"), ("t_wordline_ns", "t_wordline"), ("i_read_ua", "i_read"),
-    ("c_bitline_ff", "c_bitline"), ("t_sense_fast_ns", "t_sense_fast"), ("t_sense_low_ns", "t_sense_low"),
-    ("t_resolve_rise_ns", "t_resolve_rise"), ("t_resolve_fall_ns", "t_resolve_fall"),
-    ("tau_resolve_ns", "tau_resolve"), ("resolve_residual_ns", "residual"),
-    ("column_slope_v_per_ns", "column_slope"), ("column_onset_ns", "column_onset"),
+    ("t_replica_ns", "t_replica"), ("t_wordline_ns", "t_wordline"), ("t_wordline_off_ns", "t_wordline_off"),
+    ("i_read_ua", "i_read"), ("c_bitline_ff", "c_bitline"), ("t_sense_fast_ns", "t_sense_fast"),
+    ("t_sense_low_ns", "t_sense_low"), ("t_sae_ns", "t_sae"), ("t_write_ns", "t_write"),
+    ("read_wordline_ns", "read_wordline"), ("t_resolve_rise_ns", "t_resolve_rise"),
+    ("t_resolve_fall_ns", "t_resolve_fall"), ("tau_resolve_ns", "tau_resolve"),
+    ("resolve_residual_ns", "residual"), ("column_slope_v_per_ns", "column_slope"),
+    ("column_onset_ns", "column_onset"),
+    ("k_sense", "k_sense"),
 ]
 
 
@@ -360,11 +355,12 @@ def main(environ=os.environ):
     print(f"slope_v_per_ns = {found['i_read'] / found['c_bitline']:.6g}")
     for point in points:
         direction = "rise" if point["rising"] else "fall"
-        print(f"sense_{point['cycle']}_{direction}: split {point['split']:.4f} V, gap {point['gap']:.4f} ns, "
-              f"sae to dout {point['resolve']:.4f} ns")
+        print(f"sense_{point['cycle']}_{direction}: split {point['split']:.4f} V, "
+              f"wordline open {point['open']:.4f} ns, sae to dout {point['resolve']:.4f} ns")
     if splits:
         print(f"model_split_mv = {1e3 * min(split for _, split in splits):.6g}")
     print(f"transistor_split_mv = {macro['split_mv']:.6g}")
+    print(f"transistor_bitline_split_mv = {macro['bitline_split_mv']:.6g}")
     print(f"model_access_ns = {model_ns:.6g}")
     print(f"transistor_access_ns = {macro['access_ns']:.6g}")
     print(f"access_error_pct = {error_pct(model_ns, macro['access_ns']):.6g}")

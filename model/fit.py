@@ -56,23 +56,46 @@ def controller_delays(columns, accesses, window):
 
 
 def chain_delays(columns, window):
-    """Worst launch to wl_en and wl_en to sae delays over every launch."""
+    """Worst chain delays over the reads and writes of a timing run.
+
+    A launch whose wd_en rises is a write. In the reads the chain gives
+    t_replica (launch to wl_en rising), t_sense (wl_en rising to falling, the
+    read wordline's end) and t_sae (wl_en falling to sae rising), and in the
+    writes t_write (wd_en rising to wl_en falling).
+    """
     starts = _rises(columns, "launch")
     if not starts:
         raise ModelError("launch never rises")
-    replica, sense = [], []
+    replica, sense, sae, write = [], [], [], []
     for start in starts:
         enable = _crossing(columns, "wl_en", start, start + window)
         replica.append(enable - start)
-        sense.append(_crossing(columns, "sae", enable, enable + window) - enable)
-    return {"t_replica": 1e9 * max(replica), "t_sense": 1e9 * max(sense)}
+        end = _crossing(columns, "wl_en", enable, start + window, rising=False)
+        written = list(waves.crossings(columns["time"], columns["wd_en"], _vdd(columns) / 2, rising=True))
+        written = [when for when in written if start <= when <= end]
+        if written:
+            write.append(end - written[0])
+        else:
+            sense.append(end - enable)
+            sae.append(_crossing(columns, "sae", end, start + window) - end)
+    if not sense or not write:
+        raise ModelError(f"{len(sense)} reads and {len(write)} writes in the timing run")
+    return {"t_replica": 1e9 * max(replica), "t_sense": 1e9 * max(sense), "t_sae": 1e9 * max(sae),
+            "t_write": 1e9 * max(write)}
 
 
-def wordline_delay(columns, window):
+def wordline_delays(columns, window):
+    """Worst wl_en to wordline delays at vdd/2, opening and closing. wl_en
+    may stay high for longer than window."""
     starts = _rises(columns, "wl_en")
     if not starts:
         raise ModelError("wl_en never rises")
-    return 1e9 * max(_crossing(columns, "wl0", start, start + window) - start for start in starts)
+    opening, closing = [], []
+    for start, following in zip(starts, starts[1:] + [columns["time"][-1]]):
+        opening.append(_crossing(columns, "wl0", start, start + window) - start)
+        end = _crossing(columns, "wl_en", start, following, rising=False)
+        closing.append(_crossing(columns, "wl0", end, end + window, rising=False) - end)
+    return {"t_wordline": 1e9 * max(opening), "t_wordline_off": 1e9 * max(closing)}
 
 
 # -----------------------------------------------------------------------------
@@ -121,84 +144,67 @@ def capacitance(columns, tolerance=0.02):
 # Sense amplifier
 # -----------------------------------------------------------------------------
 
-def split_slope(time, difference, opened, stop, vdd):
-    """Slope in V/ns and onset after the wordline's half-rise in ns of a split.
-
-    Both come from where the split passes 10% and 30% of vdd.
-    """
-    try:
-        low = waves.first_crossing(time, difference, 0.1 * vdd, True, opened, stop)
-        high = waves.first_crossing(time, difference, 0.3 * vdd, True, opened, stop)
-    except waves.WaveError as error:
-        raise ModelError(f"split: {error}") from None
-    slope = 0.2 * vdd / (high - low)
-    return 1e-9 * slope, 1e9 * (low - 0.1 * vdd / slope - opened)
-
-
-def locate(columns, period, cycle, wordline, row_edge, sae_edge):
-    """Delays of the wordline and sae from their source edges, and the split
-    after the wordline's half-rise, in the read of one cycle.
-
-    Times are in seconds. The delays come back in ns, with the split's slope
-    and onset (V/ns, ns) and the split itself against ns after the wordline.
-    """
-    time, vdd = columns["time"], _vdd(columns)
-    start, stop = cycle * period, (cycle + 0.5) * period
-    opened = _crossing(columns, wordline, start, stop)
-    fire = _crossing(columns, "sae", start, stop)
-    difference = np.abs(columns["dl"] - columns["dlb"])
-    slope, onset = split_slope(time, difference, opened, stop, vdd)
-    window = (time >= opened) & (time <= stop)
-    return {"wordline": 1e9 * (opened - row_edge), "sae": 1e9 * (fire - sae_edge),
-            "slope": slope, "onset": onset,
-            "after": 1e9 * (time[window] - opened), "split": difference[window]}
-
-
-def split_after(found, gap):
-    """The located split gap ns after the wordline's half-rise."""
-    if not found["after"][0] <= gap <= found["after"][-1]:
-        raise ModelError(f"no split located {gap:.3g} ns after the wordline")
-    return float(np.interp(gap, found["after"], found["split"]))
-
-
-def gap_for(found, split):
-    """ns after the wordline's half-rise at which the located split first
-    reaches split."""
-    reached = np.nonzero(found["split"] >= split)[0]
-    if len(reached) == 0 or reached[0] == 0:
-        raise ModelError(f"the located split never rises through {split:.3g} V")
-    index = reached[0]
-    before, after = found["split"][index - 1], found["split"][index]
-    share = (split - before) / (after - before)
-    return float(found["after"][index - 1] + share * (found["after"][index] - found["after"][index - 1]))
-
-
 def sense_points(columns, period, reads):
-    """Split at sae, sae to dout and direction of each counted read.
+    """Split at the sense nodes, sae to dout and direction of each counted read.
 
-    reads lists (cycle, wordline, expected bit). The split is that of the data
-    lines at sae crossing vdd/2, and the gap runs from the wordline's
-    half-rise to sae's.
+    reads lists (cycle, wordline, expected bit). The split is that of the
+    sense nodes when the isolation closes (iso at 90% of vdd). The wordline
+    is open from its half-rise to its half-fall, which must come before the
+    isolation closes.
     """
     time, vdd = columns["time"], _vdd(columns)
-    difference = np.abs(columns["dl"] - columns["dlb"])
+    difference = np.abs(columns["sense"] - columns["sense_b"])
     points = []
     for cycle, wordline, bit in reads:
         start, stop = cycle * period, (cycle + 0.95) * period
         opened = _crossing(columns, wordline, start, stop)
+        closed = _crossing(columns, wordline, opened, stop, rising=False)
         fire = _crossing(columns, "sae", start, stop)
+        try:
+            shut = waves.first_crossing(time, columns["iso"], 0.9 * vdd, True, start, stop)
+        except waves.WaveError as error:
+            raise ModelError(f"iso in cycle {cycle}: {error}") from None
+        if not opened < closed < shut:
+            raise ModelError(f"the isolation closes before the wordline in cycle {cycle}")
         if fire <= opened:
             raise ModelError(f"sae fires before the wordline opens in cycle {cycle}")
-        split = waves.value_at(time, difference, fire)
         try:
             settled = waves.settled_at(time, columns["dout"], fire, stop, bool(bit), vdd)
         except waves.WaveError as error:
             raise ModelError(f"cycle {cycle}: {error}") from None
         if settled <= fire:
             raise ModelError(f"dout was already at {bit} when sae fired in cycle {cycle}")
-        points.append({"cycle": cycle, "rising": bool(bit), "split": split,
-                       "resolve": 1e9 * (settled - fire), "gap": 1e9 * (fire - opened)})
+        points.append({"cycle": cycle, "rising": bool(bit), "split": waves.value_at(time, difference, shut),
+                       "resolve": 1e9 * (settled - fire), "open": 1e9 * (closed - opened)})
     return points
+
+
+def split_line(points):
+    """Slope in V/ns and onset in ns of the sense-node split against the
+    time that the wordline was open, by least squares."""
+    opens = np.array([point["open"] for point in points], dtype=float)
+    splits = np.array([point["split"] for point in points], dtype=float)
+    if len(points) < 2 or np.ptp(opens) <= 0:
+        raise ModelError("the sense points do not spread in wordline time")
+    slope, offset = np.polyfit(opens, splits, 1)
+    if not slope > 0:
+        raise ModelError(f"the split does not grow with the wordline's time (slope {slope:.3g} V/ns)")
+    return {"slope": float(slope), "onset": float(-offset / slope)}
+
+
+def sense_share(slope, current_ua, capacitance_ff):
+    """Share of the bitline's split, current over capacitance in V/ns, that
+    the sense nodes hold at the slope found in the column reads."""
+    if not current_ua > 0 or not capacitance_ff > 0:
+        raise ModelError(f"no bitline slope from {current_ua:.3g} uA and {capacitance_ff:.3g} fF")
+    share = slope / (current_ua / capacitance_ff)
+    if not 0.2 < share < 1.2:
+        raise ModelError(f"the sense nodes hold {share:.3g} of the bitline split")
+    return share
+
+
+# largest residual in ns of a resolution fit held at tau = 0
+FLAT_RESOLVE = 0.03
 
 
 def resolve_fit(points, reference, vdd):
@@ -206,6 +212,7 @@ def resolve_fit(points, reference, vdd):
 
     Returns the rising and falling T, tau and the largest residual, in ns. The
     splits must spread by a factor of 1.5 at least, or tau is not determined.
+    A negative tau becomes 0 if the times then fit within FLAT_RESOLVE.
     """
     if not points:
         raise ModelError("no sense points to fit")
@@ -222,9 +229,15 @@ def resolve_fit(points, reference, vdd):
                        for point, term in zip(points, log_term)])
     target = np.array([point["resolve"] for point in points])
     solution, *_ = np.linalg.lstsq(matrix, target, rcond=None)
+    if not solution[2] > 0:
+        # Where the latch's fixed delay swamps its regeneration the fit
+        # scatters about tau = 0, which is kept if it fits as well as that.
+        tau = float(solution[2])
+        solution, *_ = np.linalg.lstsq(matrix[:, :2], target, rcond=None)
+        solution = np.append(solution, 0.0)
+        if np.max(np.abs(matrix @ solution - target)) > FLAT_RESOLVE:
+            raise ModelError(f"sense resolution does not slow as the split shrinks (tau {tau:.3g} ns)")
     rise, fall, tau = (float(value) for value in solution)
-    if not tau > 0:
-        raise ModelError(f"sense resolution does not slow as the split shrinks (tau {tau:.3g} ns)")
     residual = float(np.max(np.abs(matrix @ solution - target)))
     return {"t_resolve_rise": rise, "t_resolve_fall": fall, "tau_resolve": tau, "residual": residual}
 

@@ -67,6 +67,7 @@ module read_access_tb;
   // ===========================================================================
 
   always @(dout) $display("dout %.4f %h", $realtime, dout);
-  always @(posedge macro.sae) $display("sense %.4f %.6f", $realtime, macro.split_at($realtime));
+  always @(macro.wl_en) $display("wl_en %.4f %b", $realtime, macro.wl_en);
+  always @(posedge macro.sae) $display("sense %.4f %.6f", $realtime, macro.sense_split($realtime));
 
 endmodule

@@ -56,7 +56,7 @@ CHAIN_GROUPS = [
     # pre_n
     ("drivers", r"X[PN]O[AB]|X[PN]PO"),
     # sense delay and mode select
-    ("sense",   r"X[PN]F\d|X[PN]L1\d|X[PN]MB|X[PN]S[A-F]|X[PN]R[FL]\d"),
+    ("sense",   r"X[PN]F\d|X[PN]L1\d|X[PN]MB|X[PN]S[A-F]|X[PN]R[FL]\d|X[PN]WE"),
     # write delay
     ("sense",   r"X[PN]W\d"),
     # end-of-wordline latch

@@ -22,11 +22,13 @@ loader = importlib.util.spec_from_file_location("write_stimulus",
 write_stimulus = importlib.util.module_from_spec(loader)
 loader.loader.exec_module(write_stimulus)
 
-# parameters with a known read access: slope 1 V/ns and a split of 0.4 V
+# parameters with a known read access: slope 1 V/ns, the read wordline open
+# 0.5 ns in fast mode and 1.3 ns in low-voltage mode
 KNOWN = {
-    "t_launch": 0.5, "t_phase": 0.3, "t_replica": 1.0, "t_wordline": 0.2, "i_read": 40.0,
-    "c_bitline": 40.0, "t_sense_fast": 0.6, "t_sense_low": 1.4, "t_resolve_rise": 0.5,
-    "t_resolve_fall": 0.7, "tau_resolve": 0.1, "v_split_ref": 0.2, "vdd": 1.8,
+    "t_launch": 0.5, "t_phase": 0.3, "t_replica": 1.0, "t_wordline": 0.2, "t_wordline_off": 0.1,
+    "i_read": 40.0, "c_bitline": 40.0, "k_sense": 1.0, "t_sense_fast": 0.6, "t_sense_low": 1.4, "t_sae": 0.15,
+    "t_write": 0.9, "t_resolve_rise": 0.5, "t_resolve_fall": 0.7, "tau_resolve": 0.1,
+    "v_split_ref": 0.2, "vdd": 1.8,
 }
 
 
@@ -161,34 +163,78 @@ def test_error_without_transistor_access_fails():
 # The model in Icarus
 # -----------------------------------------------------------------------------
 
-def expected_access(sense, base, split, reference=KNOWN["v_split_ref"]):
+def expected_access(sense, base, split, reference=KNOWN["v_split_ref"], sae=KNOWN["t_sae"]):
     resolve = base + KNOWN["tau_resolve"] * math.log(reference / split)
-    return KNOWN["t_launch"] + KNOWN["t_replica"] + sense + resolve
+    return KNOWN["t_launch"] + KNOWN["t_replica"] + sense + sae + resolve
+
+
+def enable_pulses(folder):
+    """Widths in ns of the model's wl_en pulses, in order."""
+    pulses, rise = [], None
+    for line in (Path(folder) / "run.log").read_text().splitlines():
+        words = line.split()
+        if words[:1] == ["wl_en"]:
+            if words[2] == "1":
+                rise = float(words[1])
+            elif rise is not None:
+                pulses.append(float(words[1]) - rise)
+    return pulses
 
 
 @pytest.mark.parametrize("mode, sense", [(0, "t_sense_fast"), (1, "t_sense_low")])
 def test_model_access_follows_its_equations(tmp_path, mode, sense):
-    split = min(1.0 * (KNOWN[sense] - KNOWN["t_wordline"]), KNOWN["vdd"])
+    split = (KNOWN[sense] + KNOWN["t_wordline_off"] - KNOWN["t_wordline"]) * 1.0
     access, splits = bench.run_model(tmp_path, KNOWN, mode, KIT)
     reads = sum(cycle.kind == "read" for cycle in sequence.get(bench.SEQUENCE))
     assert access == pytest.approx(expected_access(KNOWN[sense], KNOWN["t_resolve_fall"], split), abs=2e-3)
     assert [value for _, value in splits] == pytest.approx([split] * reads, abs=1e-4)
 
 
+def test_wordline_ends_on_the_sense_tap_in_reads_and_the_write_delay_in_writes(tmp_path):
+    bench.run_model(tmp_path, KNOWN, 0, KIT)
+    kinds = [cycle.kind for cycle in sequence.get(bench.SEQUENCE) if cycle.ce]
+    expected = [KNOWN["t_sense_fast"] if kind == "read" else KNOWN["t_write"] for kind in kinds]
+    assert "write" in kinds and "read" in kinds
+    assert enable_pulses(tmp_path) == pytest.approx(expected, abs=1e-3)
+
+
+# Swapping the decoder's two delays moves the split. With sae ahead of the
+# wordline's close, the split is the one reached when sae rises.
+@pytest.mark.parametrize("sae, split", [(0.3, 0.7), (0.15, 0.65)])
+def test_split_takes_the_wordline_closing_delay(tmp_path, sae, split):
+    found = {**KNOWN, "t_wordline": KNOWN["t_wordline_off"], "t_wordline_off": KNOWN["t_wordline"],
+             "t_sae": sae}
+    access, splits = bench.run_model(tmp_path, found, 0, KIT)
+    assert splits[-1][1] == pytest.approx(split, abs=1e-4)
+    assert access == pytest.approx(expected_access(KNOWN["t_sense_fast"], 0.7, split, sae=sae), abs=2e-3)
+
+
+def test_sense_nodes_hold_their_share_of_the_bitline_split(tmp_path):
+    access, splits = bench.run_model(tmp_path, {**KNOWN, "k_sense": 0.5}, 0, KIT)
+    assert splits[-1][1] == pytest.approx(0.25, abs=1e-4)
+    assert access == pytest.approx(expected_access(KNOWN["t_sense_fast"], 0.7, 0.25), abs=2e-3)
+
+
+def test_sae_follows_the_tap_by_its_own_delay(tmp_path):
+    access, _ = bench.run_model(tmp_path, {**KNOWN, "t_sae": 0.3}, 0, KIT)
+    assert access == pytest.approx(expected_access(KNOWN["t_sense_fast"], 0.7, 0.5, sae=0.3), abs=2e-3)
+
+
 # The counted read falls, so only the falling resolution time moves it.
 @pytest.mark.parametrize("name, base", [("t_resolve_rise", 0.7), ("t_resolve_fall", 0.9)])
 def test_model_access_times_the_falling_read(tmp_path, name, base):
     access, _ = bench.run_model(tmp_path, {**KNOWN, name: 0.9}, 0, KIT)
-    assert access == pytest.approx(expected_access(KNOWN["t_sense_fast"], base, 0.4), abs=2e-3)
+    assert access == pytest.approx(expected_access(KNOWN["t_sense_fast"], base, 0.5), abs=2e-3)
 
 
 def test_model_takes_its_reference_split(tmp_path):
     access, _ = bench.run_model(tmp_path, {**KNOWN, "v_split_ref": 0.8}, 0, KIT)
-    assert access == pytest.approx(expected_access(KNOWN["t_sense_fast"], 0.7, 0.4, 0.8), abs=2e-3)
+    assert access == pytest.approx(expected_access(KNOWN["t_sense_fast"], 0.7, 0.5, 0.8), abs=2e-3)
 
 
+# wl_en ends before the decoder has opened the row
 def test_model_with_no_split_reads_unknown(tmp_path):
-    found = {**KNOWN, "t_sense_fast": KNOWN["t_wordline"]}
+    found = {**KNOWN, "t_sense_fast": 0.05}
     with pytest.raises(ModelError, match="dout does not change"):
         bench.run_model(tmp_path, found, 0, KIT)
 
@@ -229,14 +275,22 @@ def test_macro_deck_saves_what_its_reads_need():
 
 def macro_table(cycles, delays, split=0.1, stuck=None):
     """dout takes each read's word delays[n] ns after the n-th read's edge,
-    except bit stuck, which never moves. sae crosses vdd/2 1.5 ns after each
-    read's edge, when one data line of every bit has fallen by split volts
-    since 0.5 ns (bit 6 by twice that)."""
+    except bit stuck, which never moves. The read's wordline is open from
+    1.0 to 1.4 ns after the edge, and iso rises from 1.45 ns to 90% of vdd at
+    1.5 ns. By then one sense node of every bit has fallen by split volts
+    (bit 6 by twice that), and its bitline by twice as much."""
     time = wf.grid(len(cycles))
     vdd = wf.VDD
     outputs = [wf.Signal(0.0) for _ in range(sequence.BITS)]
-    sense = wf.Signal(0.0)
-    lines = {name: wf.Signal(vdd) for bit in range(sequence.BITS) for name in access.data_line_names(bit)}
+    wordlines = {"wl0": wf.Signal(0.0), "wl15": wf.Signal(0.0)}
+    levels = {}
+    for bit in range(sequence.BITS):
+        names = access.slice_names(bit)
+        for name in (*access.data_line_names(bit), names["bl"], names["blb"], names["half_bl"],
+                     names["half_blb"], names["sense"], names["sense_b"]):
+            levels[name] = wf.Signal(vdd)
+        levels[names["iso"]] = wf.Signal(0.0)
+        levels[names["tail_en"]] = wf.Signal(0.0)
     delays = iter(delays)
     for index, cycle in enumerate(cycles):
         if cycle.kind != "read":
@@ -245,15 +299,21 @@ def macro_table(cycles, delays, split=0.1, stuck=None):
         for bit, signal in enumerate(outputs):
             if bit != stuck:
                 signal.to(start + delay - 0.9 * wf.EDGE, vdd * ((cycle.expect >> bit) & 1))
-        sense.to(start + 1.5e-9 - wf.EDGE / 2, vdd).to(start + wf.PERIOD / 2, 0.0)
+        row = access.wordline_of(cycle.address)
+        wordlines[row].to(start + 1.0e-9 - wf.EDGE / 2, vdd).to(start + 1.4e-9 - wf.EDGE / 2, 0.0)
         for bit in range(sequence.BITS):
+            names = access.slice_names(bit)
             true, comp = access.data_line_names(bit)
-            slope = split * (2 if bit == 6 else 1) / 1e-9
-            falling = lines[comp if (cycle.expect >> bit) & 1 else true]
-            falling.to(start + 0.5e-9, vdd - 2e-9 * slope, ramp=2e-9).to(start + 4e-9, vdd)
-    columns = {"time": time, "vdd": np.full(time.shape, vdd), "sae": sense.sample(time),
-               "clk": wf.clock(len(cycles)).sample(time)}
-    columns.update({name: signal.sample(time) for name, signal in lines.items()})
+            one = (cycle.expect >> bit) & 1
+            drop = split * (2 if bit == 6 else 1)
+            levels[names["iso"]].to(start + 1.45e-9, vdd, ramp=wf.EDGE).to(start + wf.PERIOD / 2, 0.0)
+            levels[names["tail_en"]].to(start + 1.46e-9, vdd).to(start + wf.PERIOD / 2, 0.0)
+            pairs = ((names["sense_b" if one else "sense"], drop), (comp if one else true, drop),
+                     (names["blb" if one else "bl"], 2 * drop), (names["half_blb" if one else "half_bl"], 4 * drop))
+            for name, fall in pairs:
+                levels[name].to(start + 1.0e-9, vdd - fall, ramp=0.4e-9).to(start + 4e-9, vdd)
+    columns = {"time": time, "vdd": np.full(time.shape, vdd), "clk": wf.clock(len(cycles)).sample(time)}
+    columns.update({name: signal.sample(time) for name, signal in {**levels, **wordlines}.items()})
     columns.update({f"dout{bit}": signal.sample(time) for bit, signal in enumerate(outputs)})
     return columns
 
@@ -263,6 +323,7 @@ def test_macro_read_known_access_and_split():
     figures = bench.macro_reads(macro_table(cycles, (2.0, 3.0)), cycles)
     assert figures["access_ns"] == pytest.approx(3.0, abs=0.01)
     assert figures["split_mv"] == pytest.approx(100.0, abs=3)
+    assert figures["bitline_split_mv"] == pytest.approx(200.0, abs=3)
     # the uncounted read is not timed
     figures = bench.macro_reads(macro_table(cycles, (4.0, 3.0)), cycles)
     assert figures["access_ns"] == pytest.approx(3.0, abs=0.01)
@@ -304,12 +365,19 @@ def test_macro_read_with_a_missing_edge_fails():
         bench.macro_reads(macro_table(cycles, (2.0, 3.0)), cycles[:-1])
 
 
-def test_macro_table_without_a_data_line_fails(tmp_path):
+def test_macro_table_without_a_sense_node_fails(tmp_path):
     cycles = sequence.get(bench.SEQUENCE)
     columns = macro_table(cycles, (2.0, 3.0))
-    names = [name for name in columns if name != "dlb4"]
+    names = [name for name in columns if name != "sense_b4"]
     path = tmp_path / "waves.txt"
     table = np.column_stack([columns[name] for name in names])
     np.savetxt(path, table, header=" ".join(names), comments="")
-    with pytest.raises(waves.WaveError, match="no vector dlb4"):
+    with pytest.raises(waves.WaveError, match="no vector sense_b4"):
         waves.load(path, bench.macro_names())
+
+
+def test_read_wordline_runs_from_opening_to_closing():
+    assert bench.read_wordline(KNOWN, 0) == pytest.approx(0.5)
+    assert bench.read_wordline(KNOWN, 1) == pytest.approx(1.3)
+    with pytest.raises(ModelError, match="before it opens"):
+        bench.read_wordline({**KNOWN, "t_sense_fast": 0.05}, 0)

@@ -60,37 +60,73 @@ def test_controller_without_launch_fails():
         fit.controller_delays(columns, 2, 4e-9)
 
 
-def chain_table(replicas, senses):
-    launch, enable, sae = wf.Signal(0.0), wf.Signal(0.0), wf.Signal(0.0)
-    for index, (replica, sense) in enumerate(zip(replicas, senses)):
+def chain_table(replicas, senses, saes, writes):
+    """Reads with each (replica, sense, sae) in turn, then writes with each
+    write delay. wd_en follows wl_en by 0.1 ns in the writes."""
+    launch, enable, sae, written = (wf.Signal(0.0) for _ in range(4))
+    index = 0
+    for replica, sense, late in zip(replicas, senses, saes):
         start = wf.edge(index)
-        stop = start + wf.PERIOD / 2
-        rise_at(launch, start, stop)
-        rise_at(enable, start + replica, stop + 0.1e-9)
-        rise_at(sae, start + replica + sense, stop + 0.2e-9)
-    return table(2, launch=launch, wl_en=enable, sae=sae)
+        rise_at(launch, start, start + wf.PERIOD / 2)
+        rise_at(enable, start + replica, start + replica + sense)
+        rise_at(sae, start + replica + sense + late, start + wf.PERIOD / 2 + 0.2e-9)
+        index += 1
+    for delay in writes:
+        start = wf.edge(index)
+        rise_at(launch, start, start + wf.PERIOD / 2)
+        rise_at(enable, start + 1.0e-9, start + 1.1e-9 + delay)
+        rise_at(written, start + 1.1e-9, start + 1.1e-9 + delay + 0.1e-9)
+        index += 1
+    return table(index, launch=launch, wl_en=enable, sae=sae, wd_en=written)
 
 
-@pytest.mark.parametrize("replicas, senses", [((1.2e-9, 1.1e-9), (0.8e-9, 0.85e-9)),
-                                              ((1.1e-9, 1.2e-9), (0.85e-9, 0.8e-9))])
-def test_chain_delays_are_the_worse_of_two(replicas, senses):
-    found = fit.chain_delays(chain_table(replicas, senses), 4e-9)
+@pytest.mark.parametrize("order", [1, -1])
+def test_chain_delays_are_the_worst_in_either_order(order):
+    columns = chain_table((1.2e-9, 1.1e-9)[::order], (0.8e-9, 0.6e-9)[::order], (0.2e-9, 0.3e-9)[::order],
+                          (1.5e-9, 1.7e-9)[::order])
+    found = fit.chain_delays(columns, 4e-9)
     assert found["t_replica"] == pytest.approx(1.2, abs=2e-3)
-    assert found["t_sense"] == pytest.approx(0.85, abs=2e-3)
+    assert found["t_sense"] == pytest.approx(0.8, abs=2e-3)
+    assert found["t_sae"] == pytest.approx(0.3, abs=2e-3)
+    assert found["t_write"] == pytest.approx(1.7, abs=2e-3)
 
 
 def test_sae_after_its_window_fails():
     with pytest.raises(ModelError, match="sae"):
-        fit.chain_delays(chain_table((1.2e-9, 1.2e-9), (4.5e-9, 4.5e-9)), 4e-9)
+        fit.chain_delays(chain_table((1.2e-9,), (0.8e-9,), (2.5e-9,), (1.5e-9,)), 4e-9)
 
 
-def test_wordline_delay():
+@pytest.mark.parametrize("reads, writes", [(1, 0), (0, 1)])
+def test_chain_without_a_read_or_a_write_fails(reads, writes):
+    columns = chain_table((1.2e-9,) * reads, (0.8e-9,) * reads, (0.2e-9,) * reads, (1.5e-9,) * writes)
+    with pytest.raises(ModelError, match="reads and"):
+        fit.chain_delays(columns, 4e-9)
+
+
+def test_wl_en_held_past_its_window_fails():
+    columns = chain_table((1.2e-9,), (3.5e-9,), (0.2e-9,), (1.5e-9,))
+    with pytest.raises(ModelError, match="wl_en"):
+        fit.chain_delays(columns, 4e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_wordline_delays_in_both_directions(order):
     enable, wordline = wf.Signal(0.0), wf.Signal(0.0)
-    for index, delay in enumerate((0.3e-9, 0.25e-9)):
+    for index, (rise, fall) in enumerate(((0.3e-9, 0.15e-9), (0.25e-9, 0.2e-9))[::order]):
         start = wf.edge(index)
-        rise_at(enable, start, start + 5e-9)
-        rise_at(wordline, start + delay, start + 5.3e-9)
-    assert fit.wordline_delay(table(2, wl_en=enable, wl0=wordline), 4e-9) == pytest.approx(0.3, abs=2e-3)
+        rise_at(enable, start, start + 2e-9)
+        rise_at(wordline, start + rise, start + 2e-9 + fall)
+    found = fit.wordline_delays(table(2, wl_en=enable, wl0=wordline), 4e-9)
+    assert found["t_wordline"] == pytest.approx(0.3, abs=2e-3)
+    assert found["t_wordline_off"] == pytest.approx(0.2, abs=2e-3)
+
+
+def test_wordline_that_never_closes_fails():
+    enable, wordline = wf.Signal(0.0), wf.Signal(0.0)
+    rise_at(enable, wf.edge(0), wf.edge(0) + 2e-9)
+    rise_at(wordline, wf.edge(0) + 0.3e-9)
+    with pytest.raises(ModelError, match="wl0"):
+        fit.wordline_delays(table(1, wl_en=enable, wl0=wordline), 4e-9)
 
 
 # -----------------------------------------------------------------------------
@@ -148,68 +184,53 @@ def test_missing_sweep_fails(tmp_path):
 
 
 # -----------------------------------------------------------------------------
-# Bitline split and sense reads
+# Sense reads
 # -----------------------------------------------------------------------------
 
-def column_table(reads, slope=2.0e9, onset=0.1e-9, resolve=(0.5e-9, 0.7e-9), stay=False):
-    """Reads in cycles 1 and 2 of (wordline, bit, gap). The wordline crosses
-    vdd/2 1 ns into its cycle, the split grows at slope V/s from onset after
-    it, sae crosses gap after the wordline and dout settles resolve after sae
-    (rising, falling). dl falls on reads of 0 and dlb on reads of 1."""
+def column_table(reads, slope=1.0e9, resolve=(0.5e-9, 0.7e-9), lag=0.2e-9, stay=False):
+    """Reads in cycles 1 and 2 of (wordline, bit, open). The wordline crosses
+    vdd/2 1 ns into its cycle and again open later. While it is open the
+    sense node of the side read as 0 falls at slope V/s, and it holds after.
+    sae crosses vdd/2 lag after the wordline closes, iso reaches 90% of vdd
+    0.1 ns after sae, and dout settles resolve after sae (rising, falling).
+    After 1 ns the sense nodes split to the rails, as the latch does."""
     wordlines = {"wl0": wf.Signal(0.0), "wl15": wf.Signal(0.0)}
-    sae, dout = wf.Signal(0.0), wf.Signal(0.0 if not stay else VDD)
-    dl, dlb = wf.Signal(VDD), wf.Signal(VDD)
-    for cycle, (wordline, bit, gap) in enumerate(reads, start=1):
+    sae, iso, dout = wf.Signal(0.0), wf.Signal(0.0), wf.Signal(0.0 if not stay else VDD)
+    sense, sense_b = wf.Signal(VDD), wf.Signal(VDD)
+    for cycle, (wordline, bit, duration) in enumerate(reads, start=1):
         start = cycle * wf.PERIOD
-        opened = start + 1e-9
-        rise_at(wordlines[wordline], opened, start + wf.PERIOD / 2)
-        rise_at(sae, opened + gap, start + wf.PERIOD / 2)
-        falling = dlb if bit else dl
-        falling.to(opened + onset, 0.0, ramp=VDD / slope).to(start + 0.6 * wf.PERIOD, VDD)
+        opened, closed = start + 1e-9, start + 1e-9 + duration
+        fire = closed + lag
+        rise_at(wordlines[wordline], opened, closed)
+        rise_at(sae, fire, start + wf.PERIOD / 2)
+        iso.to(fire + 0.1e-9 - 0.9 * wf.EDGE, VDD).to(start + wf.PERIOD / 2, 0.0)
+        falling = sense_b if bit else sense
+        falling.to(opened, VDD - slope * duration, ramp=duration).to(fire + 1e-9, 0.0)
+        falling.to(start + 0.6 * wf.PERIOD, VDD)
         level = VDD if bit else 0.0
         settle = resolve[0] if bit else resolve[1]
-        dout.to(opened + gap + settle - 0.9 * wf.EDGE, level)
-    return table(3, sae=sae, dout=dout, dl=dl, dlb=dlb, **wordlines)
-
-
-def test_split_slope_and_onset():
-    columns = column_table([("wl0", 0, 0.3e-9)])
-    difference = np.abs(columns["dl"] - columns["dlb"])
-    slope, onset = fit.split_slope(columns["time"], difference, wf.PERIOD + 1e-9, 1.9 * wf.PERIOD, VDD)
-    assert slope == pytest.approx(2.0, rel=1e-3)
-    assert onset == pytest.approx(0.1, abs=2e-3)
-
-
-def test_locate_offsets_from_the_source_edges():
-    columns = column_table([("wl0", 0, 0.3e-9)])
-    start = wf.PERIOD
-    found = fit.locate(columns, wf.PERIOD, 1, "wl0", start + 0.8e-9, start + 1.0e-9)
-    assert found["wordline"] == pytest.approx(0.2, abs=2e-3)
-    assert found["sae"] == pytest.approx(0.3, abs=2e-3)
-    assert found["slope"] == pytest.approx(2.0, rel=1e-3)
-
-
-def test_located_split_and_gaps():
-    columns = column_table([("wl0", 0, 0.3e-9)])
-    found = fit.locate(columns, wf.PERIOD, 1, "wl0", wf.PERIOD + 0.8e-9, wf.PERIOD + 1.0e-9)
-    assert fit.split_after(found, 0.6) == pytest.approx(1.0, abs=5e-3)
-    assert fit.gap_for(found, 0.5) == pytest.approx(0.35, abs=2e-3)
-    with pytest.raises(ModelError, match="never rises"):
-        fit.gap_for(found, 2.5)
-    with pytest.raises(ModelError, match="no split located"):
-        fit.split_after(found, 9.0)
+        dout.to(fire + settle - 0.9 * wf.EDGE, level)
+    return table(3, sae=sae, iso=iso, dout=dout, sense=sense, sense_b=sense_b, **wordlines)
 
 
 def test_sense_points_in_both_directions():
-    columns = column_table([("wl15", 1, 0.3e-9), ("wl0", 0, 0.4e-9)])
+    columns = column_table([("wl15", 1, 0.3e-9), ("wl0", 0, 0.45e-9)])
     points = fit.sense_points(columns, wf.PERIOD, [(1, "wl15", 1), (2, "wl0", 0)])
     rising, falling = points
     assert rising["rising"] and not falling["rising"]
-    assert rising["gap"] == pytest.approx(0.3, abs=2e-3)
-    assert rising["split"] == pytest.approx(2.0 * 0.2, abs=5e-3)
-    assert falling["split"] == pytest.approx(2.0 * 0.3, abs=5e-3)
+    assert rising["open"] == pytest.approx(0.3, abs=2e-3)
+    assert falling["open"] == pytest.approx(0.45, abs=2e-3)
+    assert rising["split"] == pytest.approx(0.3, abs=5e-3)
+    assert falling["split"] == pytest.approx(0.45, abs=5e-3)
     assert rising["resolve"] == pytest.approx(0.5, abs=5e-3)
     assert falling["resolve"] == pytest.approx(0.7, abs=5e-3)
+
+
+def test_split_is_taken_when_the_isolation_closes():
+    columns = column_table([("wl15", 1, 0.3e-9)])
+    late = np.roll(columns["iso"], int(1.0e-9 / wf.STEP))
+    points = fit.sense_points({**columns, "iso": late}, wf.PERIOD, [(1, "wl15", 1)])
+    assert points[0]["split"] > 1.0
 
 
 def test_dout_already_settled_fails():
@@ -218,11 +239,50 @@ def test_dout_already_settled_fails():
         fit.sense_points(columns, wf.PERIOD, [(1, "wl15", 1)])
 
 
-def test_sae_before_the_wordline_fails():
-    columns = column_table([("wl15", 1, 0.3e-9)])
-    columns["sae"] = np.roll(columns["sae"], -int(0.5e-9 / wf.STEP))
+def test_isolation_before_the_wordline_closes_fails():
+    columns = column_table([("wl15", 1, 0.3e-9)], lag=-0.3e-9)
     with pytest.raises(ModelError, match="before the wordline"):
         fit.sense_points(columns, wf.PERIOD, [(1, "wl15", 1)])
+
+
+def test_missing_isolation_fails():
+    columns = column_table([("wl15", 1, 0.3e-9)])
+    columns["iso"] = np.zeros_like(columns["iso"])
+    with pytest.raises(ModelError, match="iso"):
+        fit.sense_points(columns, wf.PERIOD, [(1, "wl15", 1)])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_split_line(order):
+    points = [{"open": duration, "split": 0.5 * (duration - 0.1)} for duration in (0.3, 0.5, 0.9)][::order]
+    found = fit.split_line(points)
+    assert found["slope"] == pytest.approx(0.5)
+    assert found["onset"] == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("points, message", [
+    ([{"open": 0.3, "split": 0.1}] * 3, "spread"),
+    ([{"open": 0.3, "split": 0.2}, {"open": 0.5, "split": 0.1}], "does not grow"),
+])
+def test_bad_split_line_fails(points, message):
+    with pytest.raises(ModelError, match=message):
+        fit.split_line(points)
+
+
+def test_sense_share():
+    assert fit.sense_share(0.7, 100.0, 50.0) == pytest.approx(0.35)
+    assert fit.sense_share(0.5, 50.0, 100.0) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("slope, current, capacitance, message", [
+    (1.0, 0.0, 50.0, "no bitline slope"),
+    (1.0, 100.0, -5.0, "no bitline slope"),
+    (4.0, 100.0, 50.0, "hold"),
+    (0.2, 100.0, 50.0, "hold"),
+])
+def test_bad_sense_share_fails(slope, current, capacitance, message):
+    with pytest.raises(ModelError, match=message):
+        fit.sense_share(slope, current, capacitance)
 
 
 # -----------------------------------------------------------------------------
@@ -252,6 +312,14 @@ def test_resolve_fit_clips_splits_at_the_rail():
     for point in points[-2:]:
         point["split"] = VDD + 0.1
     assert fit.resolve_fit(points, 0.2, VDD)["tau_resolve"] == pytest.approx(0.05)
+
+
+def test_flat_resolution_is_held_at_zero_tau():
+    points = law_points(tau=-0.01)
+    found = fit.resolve_fit(points, 0.2, VDD)
+    assert found["tau_resolve"] == 0.0
+    assert found["t_resolve_fall"] - found["t_resolve_rise"] == pytest.approx(0.2)
+    assert found["residual"] < fit.FLAT_RESOLVE
 
 
 @pytest.mark.parametrize("points, message", [

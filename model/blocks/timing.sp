@@ -1,18 +1,18 @@
 model timing: replica and sense chain of the timing chain
 * -----------------------------------------------------------------------------
-* timing.sp  Timing chain from launch to wl_en and from wl_en to sae
+* timing.sp  Timing chain from launch to wl_en, sae and the wordline end
 * -----------------------------------------------------------------------------
-* Two reads. Launch and the phases come from buf_2 cells, the routed
-* controller's output port buffers, which the model bench checks. Each line
-* carries what
-* it carries in the macro: the decoder and wordline drivers on wl_en, and
-* the sense amplifiers, precharge and write drivers of 16 columns with their
-* wire.
-* chain_mode selects the sense chain independently of the corner's mode.
+* Two reads, then a write. Launch and the phases come from buf_2 cells, the
+* routed controller's output port buffers, which the model bench checks.
+* wl_on falls in every cycle, so the chain's end latch is cleared between
+* accesses as in the macro. Each line carries what it carries in the macro:
+* the decoder and wordline drivers on wl_en, and the sense amplifiers,
+* precharge and write drivers of 16 columns with their wire. chain_mode
+* selects the sense chain independently of the corner's mode.
 
 .param tedge=100p
 .param t_start=2n
-.param tstop={t_start+1.5*per}
+.param tstop={t_start+2.5*per}
 
 * -----------------------------------------------------------------------------
 * Supplies
@@ -25,8 +25,11 @@ Vbench vbench 0 {vdd}
 * Sources
 * -----------------------------------------------------------------------------
 
-* launch and the read phases rise together and fall at half period
+* launch and the phases rise together and fall at half period, sense_on in
+* the two reads and write_on in the write
 Vs_phase s_phase 0 PULSE(0 {vdd} {t_start} {tedge} {tedge} {per/2-tedge} {per})
+Vs_read  s_read  0 PULSE(0 {vdd} {t_start} {tedge} {tedge} {per/2-tedge} {per} 2)
+Vs_write s_write 0 PULSE(0 {vdd} {t_start+2*per} {tedge} {tedge} {per/2-tedge} {per} 1)
 Vs_low   s_low   0 0
 Vs_mode  s_mode  0 {chain_mode*vdd}
 
@@ -37,8 +40,8 @@ Vs_mode  s_mode  0 {chain_mode*vdd}
 Xd_launch   s_phase 0 0 vbench vbench launch   sky130_fd_sc_hd__buf_2
 Xd_pre_off  s_phase 0 0 vbench vbench pre_off  sky130_fd_sc_hd__buf_2
 Xd_wl_on    s_phase 0 0 vbench vbench wl_on    sky130_fd_sc_hd__buf_2
-Xd_sense_on s_phase 0 0 vbench vbench sense_on sky130_fd_sc_hd__buf_2
-Xd_write_on s_low   0 0 vbench vbench write_on sky130_fd_sc_hd__buf_2
+Xd_sense_on s_read  0 0 vbench vbench sense_on sky130_fd_sc_hd__buf_2
+Xd_write_on s_write 0 0 vbench vbench write_on sky130_fd_sc_hd__buf_2
 Xd_mode     s_mode  0 0 vbench vbench mode     sky130_fd_sc_hd__buf_2
 Xd_row      s_low   0 0 vbench vbench row      sky130_fd_sc_hd__buf_2
 
@@ -81,14 +84,14 @@ Xwl15 row_n15 wl15 vdd 0 wordline_driver
 * sae load: eight sense amplifiers on precharged data lines
 * -----------------------------------------------------------------------------
 
-Xsense0 vdd vdd sae dout0 vdd 0 sense_amp
-Xsense1 vdd vdd sae dout1 vdd 0 sense_amp
-Xsense2 vdd vdd sae dout2 vdd 0 sense_amp
-Xsense3 vdd vdd sae dout3 vdd 0 sense_amp
-Xsense4 vdd vdd sae dout4 vdd 0 sense_amp
-Xsense5 vdd vdd sae dout5 vdd 0 sense_amp
-Xsense6 vdd vdd sae dout6 vdd 0 sense_amp
-Xsense7 vdd vdd sae dout7 vdd 0 sense_amp
+Xsense0 vdd vdd sae pre_n dout0 vdd 0 sense_amp
+Xsense1 vdd vdd sae pre_n dout1 vdd 0 sense_amp
+Xsense2 vdd vdd sae pre_n dout2 vdd 0 sense_amp
+Xsense3 vdd vdd sae pre_n dout3 vdd 0 sense_amp
+Xsense4 vdd vdd sae pre_n dout4 vdd 0 sense_amp
+Xsense5 vdd vdd sae pre_n dout5 vdd 0 sense_amp
+Xsense6 vdd vdd sae pre_n dout6 vdd 0 sense_amp
+Xsense7 vdd vdd sae pre_n dout7 vdd 0 sense_amp
 
 * -----------------------------------------------------------------------------
 * pre_n load: precharge of 16 columns
@@ -140,11 +143,12 @@ CWWDEN wd_en 0 {8*c_wd_wire+5f}
 * -----------------------------------------------------------------------------
 
 * A breakpoint every 0.004 periods for 30% of a period from each launch.
-* Against 0.002 periods, the step of read_access, the delays moved by 3 ps
-* or less at tt.
+* Against 0.002 periods, the step of read_access, the read delays moved by
+* 3 ps or less at tt.
 .param pace_step={0.004*per}  pace_count={floor(0.3*per/(4*pace_step))}
 Vpace1 pace1 0     PULSE(0 1m {t_start-0.1n} {pace_step} {pace_step} {pace_step} {4*pace_step} {pace_count})
-Vpace2 pace  pace1 PULSE(0 1m {t_start+per-0.1n} {pace_step} {pace_step} {pace_step} {4*pace_step} {pace_count})
+Vpace2 pace2 pace1 PULSE(0 1m {t_start+per-0.1n} {pace_step} {pace_step} {pace_step} {4*pace_step} {pace_count})
+Vpace3 pace  pace2 PULSE(0 1m {t_start+2*per-0.1n} {pace_step} {pace_step} {pace_step} {4*pace_step} {pace_count})
 Rpace  pace  0     1k
 
 * -----------------------------------------------------------------------------
@@ -157,13 +161,14 @@ Rpace  pace  0     1k
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(launch) v(wl_en) v(sae) v(pre_n)
+save v(vdd) v(launch) v(wl_en) v(sae) v(wd_en) v(pre_n)
 run
 let vdd = v(vdd)
 let launch = v(launch)
 let wl_en = v(wl_en)
 let sae = v(sae)
+let wd_en = v(wd_en)
 let pre_n = v(pre_n)
-wrdata timing.txt vdd launch wl_en sae pre_n
+wrdata timing.txt vdd launch wl_en sae wd_en pre_n
 .endc
 .end

@@ -2,15 +2,16 @@ model wordline: decoder and wordline driver from wl_en to the wordline
 * -----------------------------------------------------------------------------
 * wordline.sp  Row decoder and wordline driver, wl_en to wordline
 * -----------------------------------------------------------------------------
-* Row 0 is selected and wl_en opens it twice. wl_en comes from the timing
-* chain's own driver, with launch held high so that wl_on times it. The
-* wordline carries the access devices of 16 columns and their wire.
+* Row 0 is selected and wl_en opens and closes it twice. wl_en comes from
+* the timing chain's own driver, with launch held high so that wl_on times
+* both its edges. The wordline carries the access devices of 16 columns and
+* their wire.
 
 .include ../../circuit/bitcell.spice
 
 .param tedge=100p
 .param t_start=2n
-.param tstop={t_start+1.5*per}
+.param tstop={t_start+1.8*per}
 
 * -----------------------------------------------------------------------------
 * Supplies
@@ -101,7 +102,9 @@ CWWL0 wl0 0 {8*c_wl_wire+8*1.8f}
 * or less at tt.
 .param pace_step={0.004*per}  pace_count={floor(0.1*per/(4*pace_step))}
 Vpace1 pace1 0     PULSE(0 1m {t_start-0.1n} {pace_step} {pace_step} {pace_step} {4*pace_step} {pace_count})
-Vpace2 pace  pace1 PULSE(0 1m {t_start+per-0.1n} {pace_step} {pace_step} {pace_step} {4*pace_step} {pace_count})
+Vpace2 pace2 pace1 PULSE(0 1m {t_start+0.5*per-0.1n} {pace_step} {pace_step} {pace_step} {4*pace_step} {pace_count})
+Vpace3 pace3 pace2 PULSE(0 1m {t_start+per-0.1n} {pace_step} {pace_step} {pace_step} {4*pace_step} {pace_count})
+Vpace4 pace  pace3 PULSE(0 1m {t_start+1.5*per-0.1n} {pace_step} {pace_step} {pace_step} {4*pace_step} {pace_count})
 Rpace  pace  0     1k
 
 * -----------------------------------------------------------------------------
