@@ -3,7 +3,7 @@ read_access: clock to valid data, bitline split and decode margin
 * read_access.sp  Access, split and decode margin on the whole macro
 * -----------------------------------------------------------------------------
 * Words 1 and 31 differ in every row bit and sit in the drawn column of each
-* slice. Writes of 0x00 and 0xFF, a write of word 30 between them to switch
+* slice. Writes of 0x55 and 0xAA, a write of word 30 between them to switch
 * the column select, then reads of 1, 31 and 1, so that the last two reads
 * change every dout bit. The whole macro runs, so sae, pre_n, sel and wd_en
 * carry their real loads.

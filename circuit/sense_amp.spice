@@ -9,31 +9,30 @@
 
 * data-line precharge and equaliser
 * The bitline precharge reaches the data lines only through the selected mux
-* leg, which left them up to 69 mV apart at the next access. 0.84 um brings
-* 25 fF of data line and sense node back within 1 mV in the low phase.
-XPDL  dl      pre_n   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XPDLB dlb     pre_n   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* leg, which left them up to 69 mV apart at the next access. Minimum devices
+* bring 25 fF of data line and sense node back from 0 V within 1 mV in the
+* low phase, and keep pre_n's load and its kick on the lines small.
+XPDL  dl      pre_n   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPDLB dlb     pre_n   vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPEQ  dl      pre_n   dlb     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * local enable buffer
 * sae is a long line with a slow edge. iso turns the isolation off with a
-* sharp edge, and the tail follows two stages later through the NOR, so the
-* latch never conducts into the data lines. On the falling edge the NOR and
-* iso switch in the same stage.
+* sharp edge, and the tail follows two stages later. Each stage is skewed
+* toward the rising edge of sae. On the falling edge the tail stays on two
+* stages after the isolation reopens, when the latch has long decided. A NOR
+* that also turned the tail off first drew 0.145 pC a read in each slice,
+* a third of it crowbar current on the slow sae_b.
 XPB1  sae_b   sae     vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XNB1  sae_b   sae     vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* two isolation gates and the inverter below, about 5 fF
-XPB2  iso     sae_b   vdd     vdd  sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58
-XNB2  iso     sae_b   vss     vss  sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+XNB1  sae_b   sae     vss     vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* two isolation gates, the stack and the inverter below
+XPB2  iso     sae_b   vdd     vdd  sky130_fd_pr__pfet_01v8 w=3.0  l=0.15 ad=0.87   as=0.87   pd=6.58 ps=6.58
+XNB2  iso     sae_b   vss     vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPB3  iso_b   iso     vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNB3  iso_b   iso     vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* tail_en = sae and not iso_b, into the 3 um tail
-* The buffer is kept small: at the first sizes it drew 0.16 pC a read in each
-* slice, mostly while the slow sae line held its first stage half on.
-XPB4  nor_m   sae_b   vdd     vdd  sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58
-XPB5  tail_en iso_b   nor_m   vdd  sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58
-XNB4  tail_en sae_b   vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNB5  tail_en iso_b   vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* into the 3 um tail
+XPB4  tail_en iso_b   vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58 ps=3.58
+XNB4  tail_en iso_b   vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * isolation, open while iso is low
 * 1 um adds 0.2 mV sigma

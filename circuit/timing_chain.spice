@@ -88,13 +88,13 @@ XNDN2 arrived   fall_ok_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.121
 * wl_en = wl_on and arrived and not ended
 * set_n and hold_n both enter, so the wordline starts to close one stage
 * after the tap and the latch keeps it closed. hold_n is ended's complement
-* while wl_on is high.
+* while wl_on is high. Their PFETs are wide because they end the wordline.
 * The XOR that forms launch in the controller holds the replica one gate
 * behind the address, which gives part of the decode margin.
 XPEA  wl_en_n wl_on   vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPEB  wl_en_n arrived vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPEC  wl_en_n hold_n  vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPED  wl_en_n set_n   vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPEC  wl_en_n hold_n  vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPED  wl_en_n set_n   vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNEA  wl_en_n wl_on   wes1 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNEB  wes1    arrived wes2 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNEC  wes2    hold_n  wes3 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -103,13 +103,21 @@ XNED  wes3    set_n   vss  vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0
 XPEO  wl_en wl_en_n vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNEO  wl_en wl_en_n vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* sense delay, added in low-voltage mode
-* Fast mode takes the tap straight from wl_en, so the wordline stays open
-* for the mode gates, the AOI and the wl_en gate and driver. Two more
-* stages in low-voltage mode leave room for a read assist at 0.7 of the
-* cell current at fs, 85 C, 1.45 V, where the cell is weakest against them.
-XPL11 sl1 wl_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XNL11 sl1 wl_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* sense delay
+* The chain starts from a small copy of wl_en taken ahead of the line
+* driver, so the wordline stays open for two inverters, the AOI, the wl_en
+* gate and the driver's edge in fast mode. Started from wl_en itself the
+* wordline stayed open 0.36 ns at tt, and the half-selected bitlines fell
+* 1.34 V. Two more stages in low-voltage mode leave room for a read assist
+* at 0.7 of the cell current where the cell is weakest against the chain.
+XPWE wl_en_early wl_en_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNWE wl_en_early wl_en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPF1 sf1 wl_en_early vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNF1 sf1 wl_en_early vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPF2 sf2 sf1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNF2 sf2 sf1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL11 sl1 sf2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNL11 sl1 sf2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPL12 sl2 sl1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNL12 sl2 sl1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -138,17 +146,16 @@ XPW2 sw2 sw1   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 
 XNW2 sw2 sw1   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * end of the wordline, a set-reset latch
-* set_n = not (wl_en and read_fast or sl2 and read_low or sw2 and write_on),
-* an AOI222. In fast mode the tap is wl_en itself, so the wordline stays
-* open for this gate, the wl_en gate and its driver.
-XPXA  aoi_a  wl_en     vdd    vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* set_n = not (sf2 and read_fast or sl2 and read_low or sw2 and write_on),
+* an AOI222
+XPXA  aoi_a  sf2       vdd    vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XPXB  aoi_a  read_fast vdd    vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XPXC  aoi_b  sl2       aoi_a  vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XPXD  aoi_b  read_low  aoi_a  vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XPXE  set_n  sw2       aoi_b  vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XPXF  set_n  write_on  aoi_b  vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XNXA  set_n  wl_en     xs1    vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNXB  xs1    read_fast vss    vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNXA  set_n  sf2       xs1    vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XNXB  xs1    read_fast vss    vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XNXC  set_n  sl2       xs2    vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNXD  xs2    read_low  vss    vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNXE  set_n  sw2       xs3    vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

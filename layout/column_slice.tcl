@@ -169,10 +169,11 @@ proc taprow {} {
 # Periphery
 # =============================================================================
 # Rows of devices under the array, from the top: precharge, mux, write
-# driver, then the sense amplifier. Each row element is a tap, a dummy or a
-# device {w l left gate right}. Every device takes its drain and source up and
-# its gate down, on metal 2 stubs, to metal 3 tracks in the channels between
-# the rows. A channel holds the gate tracks of the row above it over the drain
+# driver, the sense amplifier's storage pair and stacks, then the sense
+# amplifier itself. Each row element is a tap, a dummy or a device
+# {w l left gate right}. Every device takes its drain and source up and its
+# gate down, on metal 2 stubs, to metal 3 tracks in the channels between the
+# rows. A channel holds the gate tracks of the row above it over the drain
 # and source tracks of the row below, so no two stubs meet. Nets with more than
 # one track are joined by metal 4 risers that run over the rows. A row named
 # block is drawn by its own procedure, which lists the nets it takes from the
@@ -181,9 +182,9 @@ proc taprow {} {
 set rows {
     pfet {
         tap
-        {0.84 0.15 vdd     pre_n   bl}
+        {0.42 0.15 vdd     pre_n   bl}
         {0.42 0.15 bl      pre_n   blb}
-        {0.84 0.15 blb     pre_n   vdd}
+        {0.42 0.15 blb     pre_n   vdd}
         tap
     }
     pfet {
@@ -210,31 +211,6 @@ set rows {
     }
     pfet {
         tap
-        {0.84 0.15 vdd     pre_n   dl}
-        {0.42 0.15 dl      pre_n   dlb}
-        {0.84 0.15 dlb     pre_n   vdd}
-        tap
-    }
-    pfet {
-        tap
-        {0.84 0.15 vdd     sae     sae_b}
-        {2.0  0.15 iso     sae_b   vdd}
-        {0.84 0.15 vdd     iso     iso_b}
-        {2.0  0.15 vdd     sae_b   nor_m}
-        {2.0  0.15 nor_m   iso_b   tail_en}
-        tap
-    }
-    nfet {
-        tap
-        {0.42 0.15 vss     sae     sae_b}
-        {1.0  0.15 iso     sae_b   vss}
-        {0.42 0.15 vss     iso     iso_b}
-        {0.42 0.15 tail_en sae_b   vss}
-        {0.42 0.15 vss     iso_b   tail_en}
-        tap
-    }
-    pfet {
-        tap
         {0.42 0.15 vdd     hold_b  hold}
         {0.84 0.15 hold_b  hold    vdd}
         {1.68 0.15 vdd     hold_b  dout}
@@ -242,16 +218,16 @@ set rows {
     }
     nfet {
         tap
-        {1.5  0.15 hold_b  fall_b  stack}
-        {1.5  0.15 stack   iso     vss}
-        {1.5  0.15 stack   fall    hold}
+        {0.42 0.15 vss     hold_b  hold}
+        {0.42 0.15 hold_b  hold    vss}
+        {0.84 0.15 vss     hold_b  dout}
         tap
     }
     nfet {
         tap
-        {0.42 0.15 vss     hold_b  hold}
-        {0.42 0.15 hold_b  hold    vss}
-        {0.84 0.15 vss     hold_b  dout}
+        {1.5  0.15 hold_b  fall_b  stack}
+        {1.5  0.15 stack   iso     vss}
+        {1.5  0.15 stack   fall    hold}
         tap
     }
     block sense_amp
@@ -527,16 +503,18 @@ proc periphery {top} {
 # Sense amplifier
 # =============================================================================
 # The latch is drawn as a mirror image about the slice centre, so both sense
-# nodes meet the same wiring. From the top: isolation, loads with the sense
-# node inverters outside them, the input pair with the inverter NFETs, and
-# the tail turned across the axis. The sense nodes stay on li, metal 1 and
-# short metal 2 straps, and reach no channel track. The block is the
-# lowest row, so no riser passes over it.
+# nodes meet the same wiring. From the top: data-line precharge, isolation,
+# loads with the sense node inverters outside them, the input pair with the
+# inverter NFETs, the tail turned across the axis, and the local enable
+# buffer. The sense nodes stay on li, metal 1 and short metal 2 straps, and
+# reach no channel track. The block is the lowest row, so no riser passes
+# over it, and the stacks row sits right above it, so iso, fall and fall_b
+# go straight to that row's gate tracks.
 
 set sense_axis 3.7
-set sense_amp_nets {dl dlb iso tail_en fall fall_b vdd vss}
-set sense_amp_high 1.0
-set sense_amp_low  9.65
+set sense_amp_nets {vss dl dlb pre_n vdd}
+set sense_amp_high 2.65
+set sense_amp_low  16.25
 
 # x at a distance from the axis, side -1 left and 1 right
 proc at {side u} {
@@ -554,6 +532,7 @@ proc sense_amp {centre channel} {
     global sense_axis
     set axis  $sense_axis
     set iso_y $centre
+    set pre_y [expr {$iso_y + 1.9}]
     set load_y [expr {$iso_y - 2.2}]
     set pair_y [expr {$load_y - 3.65}]
     set tail_y [expr {$pair_y - 2.95}]
@@ -561,13 +540,30 @@ proc sense_amp {centre channel} {
     set lower  [expr {$upper - 0.45}]
 
     # well, supply bars and isolation gate
-    rect nwell [expr {$axis - 3.45}] [expr {$load_y - 1.0}] [expr {$axis + 3.45}] [expr {$iso_y + 1.0}]
+    rect nwell [expr {$axis - 3.45}] [expr {$load_y - 1.0}] [expr {$axis + 3.45}] [expr {$pre_y + 0.75}]
     rect m1 [expr {$axis - 2.77}] [expr {$load_y + 0.705}] [expr {$axis + 2.77}] [expr {$load_y + 0.935}]
-    rect m1 [expr {$axis - 1.175}] [expr {$iso_y + 0.705}] [expr {$axis + 1.175}] [expr {$iso_y + 0.935}]
-    via1 $axis [expr {$iso_y + 0.82}] h v
-    stub $axis [expr {$iso_y + 0.82}] $channel/end/iso
+    rect m1 [expr {$axis - 1.905}] [expr {$iso_y + 0.705}] [expr {$axis + 1.905}] [expr {$iso_y + 0.935}]
+
+    # data-line precharge and equaliser, gates joined on li
+    mosfet pfet 0.42 0.15 $axis $pre_y
+    rect li [expr {$axis - 1.195}] [expr {$pre_y + 0.445}] [expr {$axis + 1.195}] [expr {$pre_y + 0.615}]
+
+    # iso, on to the stack gate
+    via1 [expr {$axis + 0.2}] [expr {$iso_y + 0.82}] h v
+    stub [expr {$axis + 0.2}] [expr {$iso_y + 0.82}] $channel/gate/iso
 
     foreach side {-1 1} data {dl dlb} out {fall fall_b} {
+
+        # precharge, data line inside and supply outside
+        mosfet pfet 0.42 0.15 [at $side 1.03] $pre_y
+        side_rect m1 $side 0.105 [expr {$pre_y - 0.16}] 0.925 [expr {$pre_y + 0.16}]
+        via1 [at $side 0.65] $pre_y h h
+        side_rect m2 $side 0.49 [expr {$pre_y - 0.13}] 1.38 [expr {$pre_y + 0.13}]
+        side_rect m1 $side 1.135 [expr {$pre_y - 0.115}] 2.36 [expr {$pre_y + 0.115}]
+        via1 [at $side 2.2] $pre_y h v
+        mcon [at $side 0.65] [expr {$pre_y + 0.53}]
+        via1 [at $side 0.65] [expr {$pre_y + 0.53}] h v
+        stub [at $side 0.65] [expr {$pre_y + 0.53}] $channel/end/pre_n
 
         # isolation
         mosfet pfet 1.0 0.15 [at $side 1.03] $iso_y
@@ -616,15 +612,19 @@ proc sense_amp {centre channel} {
         side_rect m1 $side 0.4 [expr {$upper - 0.13}] 3.02 [expr {$upper + 0.13}]
         mcon [at $side 2.875] $upper
 
-        # inverter output
+        # inverter output, up to the stack gate
         via1 [at $side 3.095] $inverter_y v v
         via1 [at $side 3.095] $load_y v v
-        stub [at $side 3.095] $inverter_y $channel/end/$out
+        stub [at $side 3.095] $inverter_y $channel/gate/$out
 
-        # tail enable, at both ends of the turned gate
-        patch mcon [at $side 1.775] $tail_y 0.17
-        via1 [at $side 1.775] $tail_y v v
-        stub [at $side 1.775] $tail_y $channel/end/tail_en
+        # iso, on metal 3 from the buffer below the tail up to the isolation gate
+        via1 [at $side 1.775] [expr {$iso_y + 0.82}] h v
+        via2 [at $side 1.775] [expr {$iso_y + 0.82}]
+        via2 [at $side 1.775] [expr {$tail_y - 1.3}]
+        side_rect m3 $side 1.625 [expr {$tail_y - 1.3}] 1.925 [expr {$iso_y + 0.82}]
+
+        # tail enable, down on li from both ends of the turned gate
+        side_rect li $side 1.69 [expr {$tail_y - 1.085}] 1.86 $tail_y
 
         # substrate tap
         set tap_y [expr {$tail_y - 0.6}]
@@ -653,6 +653,107 @@ proc sense_amp {centre channel} {
     rect m1 [expr {$axis - 0.41}] [expr {$tail_y + 0.105}] [expr {$axis + 0.41}] [expr {$pair_y - 1.9}]
     rect m1 [expr {$axis - 1.4}] [expr {$tail_y - 0.6}] [expr {$axis + 1.4}] [expr {$tail_y - 0.3}]
     rect m1 [expr {$axis - 2.65}] [expr {$tail_y - 0.715}] [expr {$axis + 2.65}] [expr {$tail_y - 0.485}]
+
+    enable_buffer $tail_y $iso_y
+}
+
+# =============================================================================
+# Local enable buffer
+# =============================================================================
+# Four inverters stand in columns under the tail, each an NFET over a PFET
+# with their gates joined on li and their drains on metal 1. A stage output
+# turns right in the gap between the rows onto the next gate. The NFETs hang
+# from the tail's vss bar and the PFETs stand on a vdd bar of their own, fed
+# from the isolation row's well taps by metal 3 straps over the vss stubs.
+# iso leaves on metal 2 across the columns to the two metal 3 iso straps, and
+# tail_en rises on li to both ends of the tail gate.
+
+set buffer_stages {
+    {0.84 0.84 sae_b}
+    {0.84 3.0  iso}
+    {0.42 0.84 iso_b}
+    {0.42 1.5  tail_en}
+}
+
+proc enable_buffer {tail_y top_y} {
+    global sense_axis buffer_stages
+    set axis   $sense_axis
+    set enable_y [expr {$tail_y - 1.0}]
+    set iso_y  [expr {$tail_y - 1.3}]
+    set n_top  [expr {$tail_y - 1.65}]
+    set p_top  [expr {$n_top - 1.8}]
+    set turn_y [expr {$p_top + 0.32}]
+    set vdd_y  [expr {$tail_y - 7.05}]
+
+    # tail enable bar and iso bar
+    rect li [expr {$axis - 1.86}] [expr {$enable_y - 0.085}] [expr {$axis + 1.86}] [expr {$enable_y + 0.085}]
+    rect m2 [expr {$axis - 1.905}] [expr {$iso_y - 0.13}] [expr {$axis + 1.905}] [expr {$iso_y + 0.13}]
+
+    # inverter columns
+    set stages [llength $buffer_stages]
+    set x [expr {$axis - 1.03 * ($stages - 1) / 2.0}]
+    foreach stage $buffer_stages {
+        lassign $stage wn wp out
+        set source [expr {$x - 0.22}]
+        set drain  [expr {$x + 0.22}]
+        set n_y [expr {$n_top - $wn / 2.0}]
+        set p_y [expr {$p_top - $wp / 2.0}]
+        mosfet nfet $wn 0.15 $x $n_y
+        mosfet pfet $wp 0.15 $x $p_y
+
+        # gate, pad to pad
+        rect poly [expr {$x - 0.165}] [expr {$p_top + 0.32}] [expr {$x + 0.165}] [expr {$n_top - $wn - 0.275}]
+        rect li   [expr {$x - 0.085}] [expr {$p_top + 0.32}] [expr {$x + 0.085}] [expr {$n_top - $wn - 0.275}]
+
+        # supplies
+        rect m1 [expr {$source - 0.115}] $n_y [expr {$source + 0.115}] [expr {$tail_y - 0.6}]
+        rect m1 [expr {$source - 0.115}] $vdd_y [expr {$source + 0.115}] $p_y
+
+        # output
+        rect m1 [expr {$drain - 0.115}] $p_y [expr {$drain + 0.115}] $n_y
+        switch $out {
+            iso {
+                rect m1 [expr {$drain - 0.115}] $n_y [expr {$drain + 0.115}] $iso_y
+                via1 $drain $iso_y v v
+            }
+            tail_en {
+                rect m1 [expr {$drain - 0.115}] $n_y [expr {$drain + 0.115}] $enable_y
+                mcon [expr {$axis + 1.775}] $enable_y
+            }
+        }
+        if {$out ne "tail_en"} {
+            rect m1 [expr {$drain - 0.115}] [expr {$turn_y - 0.115}] [expr {$x + 0.695}] [expr {$turn_y + 0.115}]
+            mcon [expr {$x + 0.55}] $turn_y
+            rect li [expr {$x + 0.465}] [expr {$turn_y - 0.085}] [expr {$x + 1.115}] [expr {$turn_y + 0.085}]
+        }
+        set x [expr {$x + 1.03}]
+    }
+
+    # sae port, on the first gate
+    # sae enters at the foot of the slice rather than on a channel track, so
+    # it crosses no other wiring on its way to the buffer.
+    set first [expr {$axis - 1.03 * ($stages - 1) / 2.0}]
+    set port_x [expr {$axis - 2.0}]
+    rect li [expr {$port_x - 0.085}] [expr {$turn_y - 0.085}] $first [expr {$turn_y + 0.085}]
+    mcon $port_x $turn_y
+    via1 $port_x $turn_y h v
+    via2 $port_x $turn_y
+    patch m3 $port_x $turn_y 0.36 0.7
+    box [format %.3fum $port_x] [format %.3fum $turn_y] [format %.3fum $port_x] [format %.3fum $turn_y]
+    label sae c m3
+    port make
+
+    # well, vdd bar and its straps up to the isolation row
+    rect nwell [expr {$axis - 3.1}] [expr {$vdd_y - 0.4}] [expr {$axis + 3.1}] [expr {$p_top + 0.5}]
+    rect m1 [expr {$axis - 2.65}] [expr {$vdd_y - 0.115}] [expr {$axis + 2.65}] [expr {$vdd_y + 0.115}]
+    set strap_y [expr {$top_y + 1.45}]
+    foreach side {-1 1} {
+        tap nsd [at $side 2.65] $vdd_y
+        via2 [at $side 2.65] $vdd_y
+        side_rect m3 $side 2.5 $vdd_y 2.8 [expr {$strap_y + 0.165}]
+        side_rect m3 $side 2.035 [expr {$strap_y - 0.165}] 2.8 [expr {$strap_y + 0.165}]
+        via2 [at $side 2.2] $strap_y
+    }
 }
 
 # =============================================================================
@@ -687,7 +788,7 @@ getcell taprow child 0 0 parent 0um [format %.3fum $y]
 
 # periphery and its ports
 periphery $array_base
-foreach net {pre_n sel sel_n dl dlb din wd_en sae dout vdd vss} {
+foreach net {pre_n sel sel_n dl dlb din wd_en dout vdd vss} {
     set key [lindex [lsort [array names track_net -regexp "/$net\$"]] 0]
     set x [expr {[tcl::mathfunc::min {*}$track_x($key)] + 0.05}]
     box [format %.3fum $x] [format %.3fum $track_y($key)] [format %.3fum $x] [format %.3fum $track_y($key)]

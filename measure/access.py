@@ -67,14 +67,16 @@ def sensing(columns, edge, stop, vdd, wordline, period):
     """Figures of one counted read, each the worst over the eight slices.
 
     The isolation has closed once iso reaches 90% of vdd, and the tail
-    starts to conduct once tail_en passes 10%. The high-side data line is
+    starts to conduct once tail_en passes 10%. The data lines' offset is
+    taken as the wordline opens through 10%, after precharge has let go. The high-side data line is
     the one whose bitline stayed up, and its dip is taken from iso's 10%
     crossing over a tenth of the period.
     """
     time = columns["time"]
-    close = waves.first_crossing(time, columns[wordline], 0.1 * vdd, False, edge, stop)
+    opening = waves.first_crossing(time, columns[wordline], 0.1 * vdd, True, edge, stop)
+    close = waves.first_crossing(time, columns[wordline], 0.1 * vdd, False, opening, stop)
     figures = {"sense": [], "data": [], "bit": [], "selected": [], "half": [],
-               "iso_rise": [], "overlap": [], "dip": [], "iso_close": []}
+               "iso_rise": [], "overlap": [], "dip": [], "iso_close": [], "offset": []}
     for bit in range(sequence.BITS):
         names = slice_names(bit)
         true, comp = data_line_names(bit)
@@ -84,6 +86,7 @@ def sensing(columns, edge, stop, vdd, wordline, period):
         figures["iso_close"].append(shut)
         figures["sense"].append(difference(columns, names["sense"], names["sense_b"], shut))
         figures["data"].append(difference(columns, true, comp, shut))
+        figures["offset"].append(difference(columns, true, comp, opening))
         figures["bit"].append(difference(columns, names["bl"], names["blb"], shut))
         figures["iso_rise"].append(edge_time(time, columns[names["iso"]], edge, stop, vdd))
         figures["overlap"].append(shut - tail)
@@ -227,6 +230,7 @@ def judge(columns, cycles):
         "isolation_overlap_ns": worst(reads, "overlap", max) * 1e9,
         "data_line_dip_mv": worst(reads, "dip", max) * 1e3,
         "data_line_imbalance_mv": worst(reads, "imbalance", max) * 1e3,
+        "data_line_offset_mv": worst(reads, "offset", max) * 1e3,
         "decode_margin_ns": min(margins[""]) * 1e9,
         "decode_margin_pct": min(shares[""]) * 100,
         "decode_margin_rise_ns": min(margins["rise"]) * 1e9,

@@ -103,7 +103,9 @@ def read_access():
 
     Words 1 and 31 differ in every row bit and sit in the column inside each
     slice, the drawn one. The second and third reads change every dout bit,
-    upward and then downward. The write of word 30 between them switches the
+    half of them upward and half downward in each. The cells power up with
+    each row alike, so 0x55 and 0xAA flip half the cells of either word
+    whatever that state, and each write is timed on a real flip. The write of word 30 between them switches the
     column select both ways, so the decode margin covers the select lines.
     One reset cycle serves, because the supplies are up 4 ns into it, its
     rising edge clears the launch toggle and its falling edge copies it.
@@ -111,8 +113,8 @@ def read_access():
     with it the launch path that it takes.
     """
     cycles = reset_cycles(1)
-    cycles += [write(1, 0x00), write(30, 0x5A), write(31, 0xFF)]
-    cycles += [read(1, 0x00, counted=""), read(31, 0xFF, counted="access"), read(1, 0x00, counted="access")]
+    cycles += [write(1, 0x55), write(30, 0x5A), write(31, 0xAA)]
+    cycles += [read(1, 0x55, counted=""), read(31, 0xAA, counted="access"), read(1, 0x55, counted="access")]
     return cycles
 
 

@@ -23,7 +23,7 @@ def run_cycles():
 
 
 # times after each access edge (s)
-WORDLINE_OPEN, WORDLINE_CLOSE = 1.0e-9, 1.3e-9
+WORDLINE_OPEN, WORDLINE_CLOSE = 0.4e-9, 1.3e-9
 ISOLATION, TAIL = 1.5e-9, 1.6e-9
 # the cells of word 1 start at 1 and flip in its write, 10% from 0 V at 1.145 ns
 CELL_FLIP = 1.1e-9
@@ -133,6 +133,7 @@ def test_known_access_split_and_margin():
     assert figures["isolation_overlap_ns"] == pytest.approx(-0.06, abs=0.005)
     assert figures["data_line_dip_mv"] == pytest.approx(0.0, abs=0.5)
     assert figures["data_line_imbalance_mv"] == pytest.approx(0.0, abs=0.5)
+    assert figures["data_line_offset_mv"] == pytest.approx(0.0, abs=0.5)
     assert figures["decode_margin_ns"] == pytest.approx(0.3, abs=0.01)
     assert figures["decode_margin_pct"] == pytest.approx(30.0, abs=1)
     assert figures["decode_margin_rise_ns"] == pytest.approx(0.3, abs=0.01)
@@ -281,3 +282,17 @@ def test_writes_that_flip_no_cell_fail():
         columns[f"cell0_q{bit}"] = np.zeros(columns["time"].shape)
     with pytest.raises(waves.WaveError, match="no write flips"):
         access.judge(columns, run)
+
+
+def test_offset_as_the_wordline_opens_in_either_bit_order():
+    for kicked, other in ((0, 7), (7, 0)):
+        columns, run = build()
+        time = columns["time"]
+        edge = wf.edge(6)
+        # dl of one bit kicked 12 mV above vdd from 0.3 ns to 0.48 ns
+        kick = (time > edge + 0.3e-9) & (time < edge + 0.48e-9)
+        columns[f"dl{kicked}"] = np.where(kick, wf.VDD + 0.012, columns[f"dl{kicked}"])
+        figures = access.judge(columns, run)
+        assert figures["data_line_offset_mv"] == pytest.approx(12.0, abs=0.5)
+        # the clock edge saw none of it
+        assert figures["data_line_imbalance_mv"] == pytest.approx(0.0, abs=0.5)
