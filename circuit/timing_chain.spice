@@ -4,11 +4,13 @@
 * The controller decides the phases from the clock edges, and this chain
 * delays their rising edges and drives the lines on vdd. wl_en waits for a
 * replica of the slowest address path: the controller's launch register and
-* port buffer, the decoder's true buffer, a predecoder gate and line, and the
-* select driver with its full line load. sae follows the mode-selected chain
-* started by wl_en. Falling edges follow the phases at once, except that
-* pre_n holds precharge off until wl_en has fallen, since the controller
-* cannot see the wordline close.
+* port buffer, the decoder's true buffer, a predecoder gate and line, and
+* eighth-load copies of the select driver for both directions of col. The
+* mode-selected chain started by wl_en ends wl_en on reads, and a write
+* delay started by wd_en ends it on writes, through a latch that wl_on
+* clears. sae follows the latch a decoder-and-driver delay later, so the
+* wordline has closed when it fires, and falls with sense_on. pre_n holds
+* precharge off while pre_off or wl_en is high.
 
 .include select_replica.spice
 .include column_mux.spice
@@ -105,21 +107,21 @@ XNEO  wl_en wl_en_n vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58
 
 * sense delay
 * The chain starts from a small copy of wl_en taken ahead of the line
-* driver, so the wordline stays open for two inverters, the AOI, the wl_en
-* gate and the driver's edge in fast mode. Started from wl_en itself the
-* wordline stayed open 0.36 ns at tt, and the half-selected bitlines fell
-* 1.34 V. Two more stages in low-voltage mode leave room for a read assist
-* at 0.7 of the cell current where the cell is weakest against the chain.
+* driver. In fast mode the tap is that copy itself, so the wordline stays
+* open for the AOI, the wl_en gate and the driver's edge, 0.21 ns at tt.
+* Started from wl_en the wordline stayed open 0.36 ns and the half-selected
+* bitlines fell 1.34 V. Four more stages in low-voltage mode leave room for a
+* read assist at 0.7 of the cell current where the cell is weakest.
 XPWE wl_en_early wl_en_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNWE wl_en_early wl_en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPF1 sf1 wl_en_early vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XNF1 sf1 wl_en_early vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPF2 sf2 sf1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XNF2 sf2 sf1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPL11 sl1 sf2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XNL11 sl1 sf2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL11 sl1 wl_en_early vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNL11 sl1 wl_en_early vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPL12 sl2 sl1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNL12 sl2 sl1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL13 sl3 sl2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNL13 sl3 sl2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPL14 sl4 sl3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNL14 sl4 sl3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * read enables of each mode, settled long before wl_en
 XPMB mode_b mode vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -146,17 +148,17 @@ XPW2 sw2 sw1   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 
 XNW2 sw2 sw1   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * end of the wordline, a set-reset latch
-* set_n = not (sf2 and read_fast or sl2 and read_low or sw2 and write_on),
+* set_n = not (wl_en_early and read_fast or sl4 and read_low or sw2 and write_on),
 * an AOI222
-XPXA  aoi_a  sf2       vdd    vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XPXA  aoi_a  wl_en_early vdd    vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XPXB  aoi_a  read_fast vdd    vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XPXC  aoi_b  sl2       aoi_a  vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XPXC  aoi_b  sl4       aoi_a  vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XPXD  aoi_b  read_low  aoi_a  vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XPXE  set_n  sw2       aoi_b  vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XPXF  set_n  write_on  aoi_b  vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XNXA  set_n  sf2       xs1    vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XNXA  set_n  wl_en_early xs1    vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XNXB  xs1    read_fast vss    vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XNXC  set_n  sl2       xs2    vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNXC  set_n  sl4       xs2    vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNXD  xs2    read_low  vss    vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNXE  set_n  sw2       xs3    vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNXF  xs3    write_on  vss    vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -168,16 +168,23 @@ proc taprow {} {
 # =============================================================================
 # Periphery
 # =============================================================================
-# Rows of devices under the array, from the top: precharge, mux, write
-# driver, the sense amplifier's storage pair and stacks, then the sense
-# amplifier itself. Each row element is a tap, a dummy or a device
-# {w l left gate right}. Every device takes its drain and source up and its
-# gate down, on metal 2 stubs, to metal 3 tracks in the channels between the
-# rows. A channel holds the gate tracks of the row above it over the drain
-# and source tracks of the row below, so no two stubs meet. Nets with more than
-# one track are joined by metal 4 risers that run over the rows. A row named
-# block is drawn by its own procedure, which lists the nets it takes from the
-# channel above it and its extent about its centre line.
+# Rows of devices under the array, from the top: bitline and data-line
+# precharge, mux, write driver, the sense amplifier's storage pair and stacks,
+# then the sense amplifier itself. Each row element is a tap, a dummy, a gap
+# {space width} or a device {w l left gate right ?down?}. Every device takes its drain and source
+# up and its gate down, on metal 2 stubs, to metal 3 tracks in the channels
+# between the rows. A channel holds the gate tracks of the row above it over
+# the drain and source tracks of the row below, so no two stubs meet. Nets with
+# more than one track are joined by metal 4 risers that run over the rows. A
+# row named block is drawn by its own procedure, which lists the nets it takes
+# from the channel above it and its extent about its centre line.
+#
+# A device marked down takes its drain and source down to the tracks of the
+# row below, which must have them, and its gate along li from the device on
+# its left. The data-line precharge is drawn this way beside the bitline
+# precharge, so it shares the one short pre_n track and pre_n needs no riser.
+# The write driver row is shifted right to centre its dl and dlb ends on the
+# data-line risers.
 
 set rows {
     pfet {
@@ -185,23 +192,25 @@ set rows {
         {0.42 0.15 vdd     pre_n   bl}
         {0.42 0.15 bl      pre_n   blb}
         {0.42 0.15 blb     pre_n   vdd}
-        tap
+        {0.42 0.15 vdd     pre_n   dl      down}
+        {0.42 0.15 dl      pre_n   dlb     down}
+        {0.42 0.15 dlb     pre_n   vdd     down}
     }
     pfet {
         tap
+        {0.84 0.15 din_b   din     vdd}
         {1.68 0.15 bl      sel_n   dl}
         {1.68 0.15 dlb     sel_n   blb}
-        {0.84 0.15 vdd     din     din_b}
-        tap
     }
     nfet {
         tap
+        {0.42 0.15 din_b   din     vss}
         {0.84 0.15 bl      sel     dl}
         {0.84 0.15 dlb     sel     blb}
-        {0.42 0.15 vss     din     din_b}
         tap
     }
     nfet {
+        {space 0.765}
         tap
         {2    0.15 dl      wd_en   mid}
         {2    0.15 mid     din_b   vss}
@@ -236,6 +245,36 @@ set rows {
 set track_pitch 0.64
 set row_start   0.5
 
+# Riser columns
+# dl and dlb take the two columns about the sense amplifier axis, between
+# the vss and vdd risers, so each sees one supply and the other data line
+# and the switching risers reach neither.
+set riser_columns {
+    din     0
+    hold    0
+    din_b   1
+    hold_b  1
+    dout    2
+    vss     3
+    dl      4
+    dlb     5
+    vdd     6
+    blb     7
+    bl      8
+}
+
+# Track order
+# Drain and source tracks of these channels are stacked in the order given
+# rather than in the order of the row. A supply track then sits between
+# din_b and bl. In the mux channels bl faces dlb and blb faces dl, because
+# the bl track runs out to its riser past the dl track and would otherwise
+# load dl about 0.4 fF more than dlb.
+set track_order {
+    1 {din_b vdd bl dlb dl blb}
+    2 {din_b vss bl dlb dl blb}
+    3 {mid dl vss dlb midb}
+}
+
 # element x positions, diffusions 0.3 apart
 proc place_row {kind elements} {
     global row_start
@@ -244,7 +283,10 @@ proc place_row {kind elements} {
     set x $row_start
     set previous 0
     foreach element $elements {
-        if {$element eq "tap"} {
+        if {[lindex $element 0] eq "space"} {
+            set x [expr {$x + [lindex $element 1]}]
+            continue
+        } elseif {$element eq "tap"} {
             set half 0.205
             set entry [list tap $rail]
         } elseif {[lindex $element 0] eq "dummy"} {
@@ -252,9 +294,9 @@ proc place_row {kind elements} {
             set half [expr {$l / 2.0 + 0.29}]
             set entry [list dummy $w $l $rail]
         } else {
-            lassign $element w l left gate right
+            lassign $element w l left gate right route
             set half [expr {$l / 2.0 + 0.29}]
-            set entry [list device $w $l $left $gate $right]
+            set entry [list device $w $l $left $gate $right $route]
         }
         if {$previous > 0} {set x [expr {$x + $previous + $half + 0.3}]}
         lappend placed [concat [list $x] $entry]
@@ -282,7 +324,11 @@ proc end_nets {placed} {
     set nets {}
     foreach entry $placed {
         switch [lindex $entry 1] {
-            device  {add_unique nets [list [lindex $entry 4] [lindex $entry 6]]}
+            device  {
+                if {[lindex $entry 7] ne "down"} {
+                    add_unique nets [list [lindex $entry 4] [lindex $entry 6]]
+                }
+            }
             default {add_unique nets [list [lindex $entry end]]}
         }
     }
@@ -314,7 +360,7 @@ proc stub {x y1 key} {
 }
 
 proc periphery {top} {
-    global rows rails row_start track_pitch track_y track_x track_net track_alias
+    global rows rails row_start track_pitch track_y track_x track_net track_alias track_order
     set kinds {}
     set placements {}
     foreach {kind elements} $rows {
@@ -340,6 +386,13 @@ proc periphery {top} {
                 set lower [set ::${placed}_nets]
             } else {
                 set lower [end_nets $placed]
+            }
+            if {[dict exists $track_order $channel]} {
+                set order [dict get $track_order $channel]
+                if {[lsort $order] ne [lsort $lower]} {
+                    error "track order of channel $channel is not {$lower}"
+                }
+                set lower $order
             }
         }
 
@@ -432,19 +485,27 @@ proc periphery {top} {
                     set half [expr {$l / 2.0 + 0.29}]
                 }
                 device {
-                    lassign $entry - - w l left gate right
+                    lassign $entry - - w l left gate right route
                     mosfet $kind $w $l $x $centre
                     set pad [expr {$l / 2.0 + 0.145}]
-                    set via_y [expr {$centre + $w / 2.0 - 0.16}]
+                    set gate_y [expr {$centre - [gate_drop $kind $w]}]
+                    if {$route eq "down"} {
+                        set via_y [expr {$centre - $w / 2.0 + 0.16}]
+                        set ends $below/end
+                        rect li $gate_x [expr {$gate_y - 0.085}] $x [expr {$gate_y + 0.085}]
+                    } else {
+                        set via_y [expr {$centre + $w / 2.0 - 0.16}]
+                        set ends $channel/end
+                        mcon $x $gate_y
+                        via1 $x $gate_y h v
+                        stub $x $gate_y $below/gate/$gate
+                    }
                     foreach side {-1 1} net [list $left $right] {
                         set px [expr {$x + $side * $pad}]
                         via1 $px $via_y v v
-                        stub $px $via_y $channel/end/$net
+                        stub $px $via_y $ends/$net
                     }
-                    set gate_y [expr {$centre - [gate_drop $kind $w]}]
-                    mcon $x $gate_y
-                    via1 $x $gate_y h v
-                    stub $x $gate_y $below/gate/$gate
+                    set gate_x $x
                     set half [expr {$l / 2.0 + 0.29}]
                 }
             }
@@ -463,8 +524,8 @@ proc periphery {top} {
         incr channel
     }
 
-    # metal 4 risers for nets with more than one track, sharing a column
-    # where their ends are 0.3 um apart
+    # metal 4 risers for nets with more than one track, in the columns of
+    # riser_columns or else in the first column free for their span
     set spans {}
     foreach net [lsort -unique [lmap key [array names track_net] {set track_net($key)}]] {
         set keys [lsearch -all -inline -glob [array names track_net] */$net]
@@ -472,14 +533,23 @@ proc periphery {top} {
         set ys [lmap key $keys {set track_y($key)}]
         lappend spans [list [tcl::mathfunc::max {*}$ys] [tcl::mathfunc::min {*}$ys] $keys]
     }
+    global riser_columns
     set column_floor {}
     foreach span [lsort -real -decreasing -index 0 $spans] {
         lassign $span high low keys
-        set column 0
-        while {$column < [llength $column_floor] && [lindex $column_floor $column] < $high + 0.64 - 1e-6} {
-            incr column
+        set net $track_net([lindex $keys 0])
+        if {[dict exists $riser_columns $net]} {
+            set column [dict get $riser_columns $net]
+        } else {
+            set column 0
+            while {$column < [llength $column_floor] && [lindex $column_floor $column] < $high + 0.64 - 1e-6} {
+                incr column
+            }
         }
-        if {$column == [llength $column_floor]} {lappend column_floor 0}
+        while {$column >= [llength $column_floor]} {lappend column_floor 1e9}
+        if {[lindex $column_floor $column] < $high + 0.64 - 1e-6} {
+            error "riser of $net meets another in column $column"
+        }
         lset column_floor $column $low
         set x [expr {$row_start + 0.3 + $column * $track_pitch}]
         rect m4 [expr {$x - 0.17}] [expr {$low - 0.17}] [expr {$x + 0.17}] [expr {$high + 0.17}]
@@ -503,8 +573,7 @@ proc periphery {top} {
 # Sense amplifier
 # =============================================================================
 # The latch is drawn as a mirror image about the slice centre, so both sense
-# nodes meet the same wiring. From the top: data-line precharge, isolation,
-# loads with the sense node inverters outside them, the input pair with the
+# nodes meet the same wiring. From the top: isolation, loads with the sense node inverters outside them, the input pair with the
 # inverter NFETs, the tail turned across the axis, and the local enable
 # buffer. The sense nodes stay on li, metal 1 and short metal 2 straps, and
 # reach no channel track. The block is the lowest row, so no riser passes
@@ -512,8 +581,8 @@ proc periphery {top} {
 # go straight to that row's gate tracks.
 
 set sense_axis 3.7
-set sense_amp_nets {vss dl dlb pre_n vdd}
-set sense_amp_high 2.65
+set sense_amp_nets {vss dl dlb vdd}
+set sense_amp_high 1.85
 set sense_amp_low  16.25
 
 # x at a distance from the axis, side -1 left and 1 right
@@ -532,7 +601,6 @@ proc sense_amp {centre channel} {
     global sense_axis
     set axis  $sense_axis
     set iso_y $centre
-    set pre_y [expr {$iso_y + 1.9}]
     set load_y [expr {$iso_y - 2.2}]
     set pair_y [expr {$load_y - 3.65}]
     set tail_y [expr {$pair_y - 2.95}]
@@ -540,30 +608,15 @@ proc sense_amp {centre channel} {
     set lower  [expr {$upper - 0.45}]
 
     # well, supply bars and isolation gate
-    rect nwell [expr {$axis - 3.45}] [expr {$load_y - 1.0}] [expr {$axis + 3.45}] [expr {$pre_y + 0.75}]
+    rect nwell [expr {$axis - 3.45}] [expr {$load_y - 1.0}] [expr {$axis + 3.45}] [expr {$iso_y + 1.0}]
     rect m1 [expr {$axis - 2.77}] [expr {$load_y + 0.705}] [expr {$axis + 2.77}] [expr {$load_y + 0.935}]
     rect m1 [expr {$axis - 1.905}] [expr {$iso_y + 0.705}] [expr {$axis + 1.905}] [expr {$iso_y + 0.935}]
-
-    # data-line precharge and equaliser, gates joined on li
-    mosfet pfet 0.42 0.15 $axis $pre_y
-    rect li [expr {$axis - 1.195}] [expr {$pre_y + 0.445}] [expr {$axis + 1.195}] [expr {$pre_y + 0.615}]
 
     # iso, on to the stack gate
     via1 [expr {$axis + 0.2}] [expr {$iso_y + 0.82}] h v
     stub [expr {$axis + 0.2}] [expr {$iso_y + 0.82}] $channel/gate/iso
 
     foreach side {-1 1} data {dl dlb} out {fall fall_b} {
-
-        # precharge, data line inside and supply outside
-        mosfet pfet 0.42 0.15 [at $side 1.03] $pre_y
-        side_rect m1 $side 0.105 [expr {$pre_y - 0.16}] 0.925 [expr {$pre_y + 0.16}]
-        via1 [at $side 0.65] $pre_y h h
-        side_rect m2 $side 0.49 [expr {$pre_y - 0.13}] 1.38 [expr {$pre_y + 0.13}]
-        side_rect m1 $side 1.135 [expr {$pre_y - 0.115}] 2.36 [expr {$pre_y + 0.115}]
-        via1 [at $side 2.2] $pre_y h v
-        mcon [at $side 0.65] [expr {$pre_y + 0.53}]
-        via1 [at $side 0.65] [expr {$pre_y + 0.53}] h v
-        stub [at $side 0.65] [expr {$pre_y + 0.53}] $channel/end/pre_n
 
         # isolation
         mosfet pfet 1.0 0.15 [at $side 1.03] $iso_y
