@@ -115,31 +115,40 @@ crossings: all
 
 # Whole-macro mismatch, outside CI
 mismatch: all
-	signoff sim bench/mismatch.toml function_short --corner ss_cold --at vdd=1.45 \
-	  --at mode=1 -j $(JOBS) --out build/mismatch
+	signoff sim bench/mismatch.toml function_short --corner sf_hot --at vdd=1.45 \
+	  --at mode=1 --at temp=-40 -j $(JOBS) --out build/mismatch
 
 # Datasheet plots, outside CI
-# Each plot names the run it was drawn from. PLOTS_REPORT is the folder of a
-# whole sign-off run of the macro, for access against corner and temperature.
-PLOTS_OUT    ?= build/plots
-PLOTS_REPORT ?= build/signoff/bilevel_store
-SNM_CORNER   ?= sf_hot
+# Each plot names the run it was drawn from by commit and date. PLOTS_REPORT
+# is the folder of a whole sign-off run of the macro, for access against
+# corner and temperature, and PLOTS_REPORT_COMMIT and PLOTS_REPORT_DATE name
+# that run.
+PLOTS_OUT           ?= build/plots
+PLOTS_REPORT        ?= build/signoff/bilevel_store
+PLOTS_COMMIT        := $(shell git rev-parse --short HEAD)
+PLOTS_DATE          := $(shell date +%Y-%m-%d)
+PLOTS_REPORT_COMMIT ?= $(PLOTS_COMMIT)
+PLOTS_REPORT_DATE   ?= $(PLOTS_DATE)
+SNM_CORNER          ?= sf_hot
 
-# signoff sim exits 1 when a row is missed at the run's settings, as the
-# fast-mode access row is in the low-voltage read. Its status is left to
-# scripts/plots.py, which fails on any run or waveform that is missing.
+# signoff sim exits 1 when a row is missed at the run's own settings, as the
+# fast-mode access row is in the low-voltage read, and 2 when it can't run.
+# Each folder is emptied first and any other status stops the target, and
+# scripts/plots.py then checks every run for its waveform and its figures.
+plot_sim = rm -rf $(PLOTS_OUT)/$(1); signoff sim $(MAIN) $(2) --out $(PLOTS_OUT)/$(1) \
+	  > $(PLOTS_OUT)/$(1).log 2>&1; status=$$?; tail -2 $(PLOTS_OUT)/$(1).log; \
+	  [ $$status -le 1 ] || { echo "plots: signoff sim of $(1) ended with $$status"; exit 1; }
+
 plots: all plots-layout
-	-signoff sim $(MAIN) read_snm --corner $(SNM_CORNER) --at vdd=1.45 --samples 0 \
-	  --out $(PLOTS_OUT)/snm
-	-signoff sim $(MAIN) read_snm --corner $(SNM_CORNER) --at vdd=1.45 --samples 200 \
-	  -j $(JOBS) --out $(PLOTS_OUT)/snm_samples
-	-signoff sim $(MAIN) read_access --corner tt --at vdd=1.71 --at mode=0 --at temp=27 \
-	  --samples 0 --out $(PLOTS_OUT)/read_fast
-	-signoff sim $(MAIN) read_access --corner tt --at vdd=1.45 --at mode=1 --at temp=27 \
-	  --samples 0 --out $(PLOTS_OUT)/read_low
+	@mkdir -p $(PLOTS_OUT)
+	@$(call plot_sim,snm,read_snm --corner $(SNM_CORNER) --at vdd=1.45 --samples 0)
+	@$(call plot_sim,snm_samples,read_snm --corner $(SNM_CORNER) --at vdd=1.45 --samples 200 -j $(JOBS))
+	@$(call plot_sim,read_fast,read_access --corner tt --at vdd=1.71 --at mode=0 --at temp=27 --samples 0)
+	@$(call plot_sim,read_low,read_access --corner tt --at vdd=1.45 --at mode=1 --at temp=27 --samples 0)
 	$(PY) scripts/plots.py --snm $(PLOTS_OUT)/snm --snm-samples $(PLOTS_OUT)/snm_samples \
 	  --read-fast $(PLOTS_OUT)/read_fast --read-low $(PLOTS_OUT)/read_low \
-	  --report $(PLOTS_REPORT) --out doc/plots
+	  --report $(PLOTS_REPORT) --commit $(PLOTS_COMMIT) --date $(PLOTS_DATE) \
+	  --report-commit $(PLOTS_REPORT_COMMIT) --report-date $(PLOTS_REPORT_DATE) --out doc/plots
 
 clean:
 	rm -rf build

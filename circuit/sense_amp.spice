@@ -24,9 +24,9 @@ XPEQ  dl      pre_n   dlb     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12
 * that also turned the tail off first drew 0.145 pC a read in each slice,
 * a third of it crowbar current on the slow sae_b.
 XPB1  sae_b   sae     vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XNB1  sae_b   sae     vss     vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNB1  sae_b   sae     vss     vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1  ps=3.1
 * two isolation gates, the stack and the inverter below
-XPB2  iso     sae_b   vdd     vdd  sky130_fd_pr__pfet_01v8 w=3.0  l=0.15 ad=0.87   as=0.87   pd=6.58 ps=6.58
+XPB2  iso     sae_b   vdd     vdd  sky130_fd_pr__pfet_01v8 w=5.0  l=0.15 ad=1.45   as=1.45   pd=10.58 ps=10.58
 XNB2  iso     sae_b   vss     vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPB3  iso_b   iso     vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNB3  iso_b   iso     vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -40,7 +40,8 @@ XPIL  dl      iso     sense   vdd  sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29
 XPIR  dlb     iso     sense_b vdd  sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 
 * input pair
-* 4/0.3 gives 4.0 mV each and 5.6 mV for the pair, W/L 13 for a fast decision
+* 4/0.3 gives 4.0 mV each and 5.6 mV for the pair, W/L 13 for a fast decision.
+* At 2.5/0.3 the drawn pair's systematic offset rose to 2.5 mV.
 XNL   sense   sense_b tail    vss  sky130_fd_pr__nfet_01v8 w=4.0  l=0.3  ad=1.16   as=1.16   pd=8.58 ps=8.58
 XNR   sense_b sense   tail    vss  sky130_fd_pr__nfet_01v8 w=4.0  l=0.3  ad=1.16   as=1.16   pd=8.58 ps=8.58
 

@@ -169,15 +169,16 @@ proc taprow {} {
 # Periphery
 # =============================================================================
 # Rows of devices under the array, from the top: bitline and data-line
-# precharge, mux, write driver, the sense amplifier's storage pair and stacks,
-# then the sense amplifier itself. Each row element is a tap, a dummy, a gap
+# precharge, mux, write driver, the sense amplifier's output latch, then the
+# sense amplifier itself. Each row element is a tap, a dummy, a gap
 # {space width} or a device {w l left gate right ?down?}. Every device takes its drain and source
 # up and its gate down, on metal 2 stubs, to metal 3 tracks in the channels
 # between the rows. A channel holds the gate tracks of the row above it over
 # the drain and source tracks of the row below, so no two stubs meet. Nets with
 # more than one track are joined by metal 4 risers that run over the rows. A
 # row named block is drawn by its own procedure, which lists the nets it takes
-# from the channel above it and its extent about its centre line.
+# from the channel above it, the gate nets it takes from the channel below it
+# and its extent about its centre line.
 #
 # A device marked down takes its drain and source down to the tracks of the
 # row below, which must have them, and its gate along li from the device on
@@ -218,27 +219,7 @@ set rows {
         {2    0.15 midb    wd_en   dlb}
         tap
     }
-    pfet {
-        tap
-        {0.42 0.15 vdd     hold_b  hold}
-        {0.84 0.15 hold_b  hold    vdd}
-        {1.68 0.15 vdd     hold_b  dout}
-        tap
-    }
-    nfet {
-        tap
-        {0.42 0.15 vss     hold_b  hold}
-        {0.42 0.15 hold_b  hold    vss}
-        {0.84 0.15 vss     hold_b  dout}
-        tap
-    }
-    nfet {
-        tap
-        {1.5  0.15 hold_b  fall_b  stack}
-        {1.5  0.15 stack   iso     vss}
-        {1.5  0.15 stack   fall    hold}
-        tap
-    }
+    block output_latch
     block sense_amp
 }
 
@@ -251,10 +232,7 @@ set row_start   0.5
 # and the switching risers reach neither.
 set riser_columns {
     din     0
-    hold    0
     din_b   1
-    hold_b  1
-    dout    2
     vss     3
     dl      4
     dlb     5
@@ -417,12 +395,13 @@ proc periphery {top} {
         }
         if {$channel == $count} break
 
-        # a drawn block takes its own extent and brings no gate nets down
+        # a drawn block takes its own extent and its own gate nets
         if {$kind eq "block"} {
             set centre [expr {$y + $track_pitch - [set ::${placed}_high] - 0.25}]
             lappend centres $centre
             set y [expr {$centre - [set ::${placed}_low] - 0.25}]
             set upper {}
+            if {[info exists ::${placed}_gates]} {set upper [set ::${placed}_gates]}
             continue
         }
 
@@ -570,6 +549,133 @@ proc periphery {top} {
 }
 
 # =============================================================================
+# Output latch
+# =============================================================================
+# The storage pair, the output inverter and the set and reset stacks form one
+# group of three tiers: the PFETs, the NFETs right under them, and the stacks.
+# Each inverter is a PFET over an NFET with the gates joined on poly and li
+# and the drains on metal 1. hold and hold_b cross over on li in the gap
+# between the first two tiers and drop straight onto the stack drains on
+# metal 1, so neither takes a channel track or a riser. Only dout and vdd
+# take tracks above the group, and the stack gates and vss take tracks below.
+#
+# The NFET sources come down to a vss bar under the stacks, and the stack
+# gates pass under it on li before they turn to their tracks. The tap sits on
+# the column of the sense amplifier's own vss stub, so the vias of the two
+# stubs coincide on the track.
+
+set output_latch_nets  {dout vdd}
+set output_latch_gates {fall_b iso fall}
+set output_latch_high  3.35
+set output_latch_low   4.25
+
+# inverters: centre x, PFET and NFET widths, drain side, output
+set latch_inverters {
+    1.33  1.68  0.84  -1  dout
+    2.43  0.42  0.42   1  hold
+    5.37  0.84  0.42  -1  hold_b
+}
+
+# stacks: centre x, gate, left and right ends, gate stub x
+# The iso stub lands under the dl riser, as far from the data-line midline as
+# the sense amplifier's own iso stub under the dlb riser, so that iso kicks
+# both data lines alike.
+set latch_stacks {
+    2.87  fall    hold   stack   2.87
+    3.9   iso     stack  vss     3.42
+    4.93  fall_b  stack  hold_b  4.93
+}
+set latch_tap_x 6.35
+
+proc output_latch {centre channel} {
+    global latch_inverters latch_stacks latch_tap_x
+    set below    [expr {$channel + 1}]
+    set n_top    $centre
+    set p_bot    [expr {$centre + 1.15}]
+    set s_y      [expr {$centre - 2.3}]
+    set vss_y    [expr {$s_y - 1.335}]
+    set gate_y   [expr {$s_y - 1.75}]
+    set hold_y   [expr {$n_top + 0.42}]
+    set hold_b_y [expr {$n_top + 0.85}]
+
+    # inverter columns
+    foreach {x wp wn side out} $latch_inverters {
+        set column($out) $x
+        set drain  [expr {$x + $side * 0.22}]
+        set source [expr {$x - $side * 0.22}]
+        mosfet pfet $wp 0.15 $x [expr {$p_bot + $wp / 2.0}]
+        mosfet nfet $wn 0.15 $x [expr {$n_top - $wn / 2.0}]
+
+        # gate, pad to pad
+        rect poly [expr {$x - 0.165}] [expr {$n_top + 0.11}] [expr {$x + 0.165}] [expr {$p_bot - 0.155}]
+        rect li   [expr {$x - 0.085}] [expr {$n_top + 0.19}] [expr {$x + 0.085}] [expr {$p_bot - 0.235}]
+
+        # drains, down to the stack drain below where there is one
+        set foot [expr {$out eq "dout" ? $n_top - $wn / 2.0 : $s_y + 0.5}]
+        rect m1 [expr {$drain - 0.115}] $foot [expr {$drain + 0.115}] [expr {$p_bot + 0.1}]
+
+        # sources
+        set via_y [expr {$p_bot + $wp - 0.16}]
+        via1 $source $via_y v v
+        stub $source $via_y $channel/end/vdd
+        rect m1 [expr {$source - 0.115}] [expr {$vss_y - 0.115}] [expr {$source + 0.115}] [expr {$n_top - $wn / 2.0}]
+
+        if {$out eq "dout"} {
+            via1 $drain $via_y v v
+            stub $drain $via_y $channel/end/dout
+        }
+    }
+
+    # cross-coupling
+    # Each drain turns onto li 0.28 um outside its own strip, so that the li
+    # clears the gate pads.
+    set hold_turn   [expr {$column(hold) + 0.5}]
+    set hold_b_turn [expr {$column(hold_b) - 0.5}]
+    rect m1 [expr {$column(hold) + 0.105}] [expr {$hold_y - 0.115}] [expr {$hold_turn + 0.145}] [expr {$hold_y + 0.115}]
+    mcon $hold_turn $hold_y
+    rect li $hold_turn [expr {$hold_y - 0.085}] [expr {$column(hold_b) + 0.085}] [expr {$hold_y + 0.085}]
+    rect m1 [expr {$hold_b_turn - 0.145}] [expr {$hold_b_y - 0.115}] [expr {$column(hold_b) - 0.105}] [expr {$hold_b_y + 0.115}]
+    mcon $hold_b_turn $hold_b_y
+    rect li [expr {$column(dout) - 0.085}] [expr {$hold_b_y - 0.085}] $hold_b_turn [expr {$hold_b_y + 0.085}]
+
+    # stacks, gates down under the vss bar to their tracks
+    set stack_ends {}
+    foreach {x gate left right stub_x} $latch_stacks {
+        mosfet nfet 1.5 0.15 $x $s_y
+        rect li [expr {min($x, $stub_x) - 0.085}] [expr {$s_y - 1.11}] [expr {max($x, $stub_x) + 0.085}] [expr {$s_y - 0.94}]
+        rect li [expr {$stub_x - 0.085}] $gate_y [expr {$stub_x + 0.085}] [expr {$s_y - 0.94}]
+        mcon $stub_x $gate_y
+        via1 $stub_x $gate_y h v
+        stub $stub_x $gate_y $below/gate/$gate
+        foreach end [list $left $right] u {-0.22 0.22} {
+            set end_x [expr {$x + $u}]
+            switch $end {
+                stack {
+                    rect m1 [expr {$end_x - 0.115}] [expr {$s_y + 0.7}] [expr {$end_x + 0.115}] [expr {$s_y + 1.13}]
+                    lappend stack_ends $end_x
+                }
+                vss {
+                    rect m1 [expr {$end_x - 0.115}] [expr {$vss_y - 0.115}] [expr {$end_x + 0.115}] [expr {$s_y - 0.7}]
+                }
+            }
+        }
+    }
+    rect m1 [expr {[tcl::mathfunc::min {*}$stack_ends] - 0.115}] [expr {$s_y + 0.9}] \
+            [expr {[tcl::mathfunc::max {*}$stack_ends] + 0.115}] [expr {$s_y + 1.13}]
+
+    # vss bar and substrate tap
+    rect m1 [expr {$column(dout) + 0.105}] [expr {$vss_y - 0.115}] $latch_tap_x [expr {$vss_y + 0.115}]
+    tap psd $latch_tap_x $vss_y
+    stub $latch_tap_x $vss_y $below/end/vss
+
+    # well and its tap
+    set well_tap_y [expr {$p_bot + 0.4}]
+    tap nsd $latch_tap_x $well_tap_y
+    stub $latch_tap_x $well_tap_y $channel/end/vdd
+    rect nwell [expr {$column(dout) - 0.545}] [expr {$p_bot - 0.5}] [expr {$latch_tap_x + 0.4}] [expr {$p_bot + 2.18}]
+}
+
+# =============================================================================
 # Sense amplifier
 # =============================================================================
 # The latch is drawn as a mirror image about the slice centre, so both sense
@@ -577,13 +683,13 @@ proc periphery {top} {
 # inverter NFETs, the tail turned across the axis, and the local enable
 # buffer. The sense nodes stay on li, metal 1 and short metal 2 straps, and
 # reach no channel track. The block is the lowest row, so no riser passes
-# over it, and the stacks row sits right above it, so iso, fall and fall_b
-# go straight to that row's gate tracks.
+# over it, and the output latch sits right above it, so iso, fall and fall_b
+# go straight to that block's gate tracks.
 
 set sense_axis 3.7
+set pair_width 4.0
 set sense_amp_nets {vss dl dlb vdd}
 set sense_amp_high 1.85
-set sense_amp_low  16.25
 
 # x at a distance from the axis, side -1 left and 1 right
 proc at {side u} {
@@ -598,12 +704,14 @@ proc side_rect {layer side u1 y1 u2 y2} {
 }
 
 proc sense_amp {centre channel} {
-    global sense_axis
+    global sense_axis pair_width
     set axis  $sense_axis
     set iso_y $centre
     set load_y [expr {$iso_y - 2.2}]
-    set pair_y [expr {$load_y - 3.65}]
-    set tail_y [expr {$pair_y - 2.95}]
+    set pair_top    [expr {$load_y - 1.65}]
+    set pair_y      [expr {$pair_top - $pair_width / 2.0}]
+    set pair_bottom [expr {$pair_top - $pair_width}]
+    set tail_y      [expr {$pair_bottom - 0.95}]
     set upper  [expr {$load_y - 0.82}]
     set lower  [expr {$upper - 0.45}]
 
@@ -615,6 +723,13 @@ proc sense_amp {centre channel} {
     # iso, on to the stack gate
     via1 [expr {$axis + 0.2}] [expr {$iso_y + 0.82}] h v
     stub [expr {$axis + 0.2}] [expr {$iso_y + 0.82}] $channel/gate/iso
+
+    # iso strap, up the axis from the buffer and forked across the pair
+    # One strap on the axis all the way up passed over the sense_b bridge of
+    # the cross-coupling and gave 6 mV of offset, so it forks below the loads.
+    via2 $axis [expr {$tail_y - 1.3}]
+    rect m3 [expr {$axis - 0.15}] [expr {$tail_y - 1.3}] [expr {$axis + 0.15}] $pair_y
+    rect m3 [expr {$axis - 1.925}] [expr {$pair_y - 0.15}] [expr {$axis + 1.925}] [expr {$pair_y + 0.15}]
 
     foreach side {-1 1} data {dl dlb} out {fall fall_b} {
 
@@ -639,27 +754,27 @@ proc sense_amp {centre channel} {
         mcon [at $side 1.77] [expr {$load_y + 0.82}]
 
         # input device, dummy and inverter NFET
-        set inverter_y [expr {$pair_y + 1.75}]
-        mosfet nfet 4.0  0.3  [at $side 0.59]  $pair_y
-        mosfet nfet 4.0  0.3  [at $side 1.77]  $pair_y
+        set inverter_y [expr {$pair_top - 0.25}]
+        mosfet nfet $pair_width 0.3 [at $side 0.59] $pair_y
+        mosfet nfet $pair_width 0.3 [at $side 1.77] $pair_y
         mosfet nfet 0.42 0.15 [at $side 2.875] $inverter_y
         foreach u {1.475 2.065} {
-            side_rect m1 $side [expr {$u - 0.115}] [expr {$pair_y - 2.275}] [expr {$u + 0.115}] [expr {$pair_y - 1.9}]
+            side_rect m1 $side [expr {$u - 0.115}] [expr {$pair_bottom - 0.275}] [expr {$u + 0.115}] [expr {$pair_bottom + 0.1}]
         }
-        side_rect m1 $side 1.36 [expr {$pair_y - 2.39}] 2.77 [expr {$pair_y - 2.16}]
-        side_rect m1 $side 2.54 [expr {$pair_y - 2.275}] 2.77 $inverter_y
-        mcon [at $side 1.77] [expr {$pair_y - 2.275}]
+        side_rect m1 $side 1.36 [expr {$pair_bottom - 0.39}] 2.77 [expr {$pair_bottom - 0.16}]
+        side_rect m1 $side 2.54 [expr {$pair_bottom - 0.275}] 2.77 $inverter_y
+        mcon [at $side 1.77] [expr {$pair_bottom - 0.275}]
 
         # gate columns
-        side_rect li $side 0.505 [expr {$pair_y + 2.275}] 0.675 [expr {$load_y - 0.82}]
+        side_rect li $side 0.505 [expr {$pair_top + 0.275}] 0.675 [expr {$load_y - 0.82}]
         side_rect li $side 2.79  [expr {$inverter_y + 0.485}] 2.96  [expr {$load_y - 0.74}]
 
         # sense node strap
         via1 [at $side 0.81]  [expr {$iso_y - 0.25}] v v
         via1 [at $side 0.81]  $load_y v v
         via1 [at $side 0.81]  $upper h v
-        via1 [at $side 0.885] [expr {$pair_y + 1.0}] v v
-        side_rect m2 $side 0.68 [expr {$pair_y + 0.84}] 1.015 [expr {$iso_y - 0.09}]
+        via1 [at $side 0.885] [expr {$pair_top - 1.0}] v v
+        side_rect m2 $side 0.68 [expr {$pair_top - 1.16}] 1.015 [expr {$iso_y - 0.09}]
 
         # node to its own inverter
         side_rect m1 $side 0.4 [expr {$upper - 0.13}] 3.02 [expr {$upper + 0.13}]
@@ -670,11 +785,10 @@ proc sense_amp {centre channel} {
         via1 [at $side 3.095] $load_y v v
         stub [at $side 3.095] $inverter_y $channel/gate/$out
 
-        # iso, on metal 3 from the buffer below the tail up to the isolation gate
+        # iso, on metal 3 from the fork up to the isolation gate
         via1 [at $side 1.775] [expr {$iso_y + 0.82}] h v
         via2 [at $side 1.775] [expr {$iso_y + 0.82}]
-        via2 [at $side 1.775] [expr {$tail_y - 1.3}]
-        side_rect m3 $side 1.625 [expr {$tail_y - 1.3}] 1.925 [expr {$iso_y + 0.82}]
+        side_rect m3 $side 1.625 [expr {$pair_y - 0.15}] 1.925 [expr {$iso_y + 0.82}]
 
         # tail enable, down on li from both ends of the turned gate
         side_rect li $side 1.69 [expr {$tail_y - 1.085}] 1.86 $tail_y
@@ -682,7 +796,7 @@ proc sense_amp {centre channel} {
         # substrate tap
         set tap_y [expr {$tail_y - 0.6}]
         tap psd [at $side 2.65] $tap_y
-        via1 [at $side 2.65] [expr {$pair_y - 2.275}] h v
+        via1 [at $side 2.65] [expr {$pair_bottom - 0.275}] h v
         stub [at $side 2.65] $tap_y $channel/end/vss
     }
 
@@ -703,7 +817,7 @@ proc sense_amp {centre channel} {
 
     # tail
     mosfet nfet 3.0 0.15 $axis $tail_y 90
-    rect m1 [expr {$axis - 0.41}] [expr {$tail_y + 0.105}] [expr {$axis + 0.41}] [expr {$pair_y - 1.9}]
+    rect m1 [expr {$axis - 0.41}] [expr {$tail_y + 0.105}] [expr {$axis + 0.41}] [expr {$pair_bottom + 0.1}]
     rect m1 [expr {$axis - 1.4}] [expr {$tail_y - 0.6}] [expr {$axis + 1.4}] [expr {$tail_y - 0.3}]
     rect m1 [expr {$axis - 2.65}] [expr {$tail_y - 0.715}] [expr {$axis + 2.65}] [expr {$tail_y - 0.485}]
 
@@ -716,31 +830,47 @@ proc sense_amp {centre channel} {
 # Four inverters stand in columns under the tail, each an NFET over a PFET
 # with their gates joined on li and their drains on metal 1. A stage output
 # turns right in the gap between the rows onto the next gate. The NFETs hang
-# from the tail's vss bar and the PFETs stand on a vdd bar of their own, fed
-# from the isolation row's well taps by metal 3 straps over the vss stubs.
-# iso leaves on metal 2 across the columns to the two metal 3 iso straps, and
+# from the tail's vss bar. The iso stage's 5 um pull-up would make its column
+# 2 um taller, so it is turned across the foot of the block instead, and its
+# upper strip is the vdd bar of the other PFETs, fed from the isolation row's
+# well taps by metal 3 straps over the vss stubs. sae_b reaches the pull-up's
+# left gate pad on li, and its drain strip comes up to the iso column on a
+# metal 2 jumper. iso leaves on metal 2 to the metal 3 strap on the axis, and
 # tail_en rises on li to both ends of the tail gate.
 
 set buffer_stages {
-    {0.84 0.84 sae_b}
-    {0.84 3.0  iso}
+    {1.26 0.84 sae_b}
+    {0.84 {}   iso}
     {0.42 0.84 iso_b}
     {0.42 1.5  tail_en}
 }
+set iso_pullup 5.0
+
+# offsets below the tail centre line, the PFET row under the widest NFET
+set buffer_n_top  1.65
+set buffer_p_top  [expr {$buffer_n_top + 1.26 + 0.96}]
+set buffer_pullup [expr {$buffer_p_top + 2.65}]
+
+# block extent below its centre line, down to the buffer well
+set sense_amp_low [expr {2.2 + 1.65 + $pair_width + 0.95 + $buffer_pullup + 0.6}]
 
 proc enable_buffer {tail_y top_y} {
-    global sense_axis buffer_stages
-    set axis   $sense_axis
+    global sense_axis buffer_stages buffer_n_top buffer_p_top buffer_pullup iso_pullup
+    set axis     $sense_axis
     set enable_y [expr {$tail_y - 1.0}]
-    set iso_y  [expr {$tail_y - 1.3}]
-    set n_top  [expr {$tail_y - 1.65}]
-    set p_top  [expr {$n_top - 1.8}]
-    set turn_y [expr {$p_top + 0.32}]
-    set vdd_y  [expr {$tail_y - 7.05}]
+    set iso_y    [expr {$tail_y - 1.3}]
+    set n_top    [expr {$tail_y - $buffer_n_top}]
+    set p_top    [expr {$tail_y - $buffer_p_top}]
+    set turn_y   [expr {$p_top + 0.32}]
+    set pullup_y [expr {$tail_y - $buffer_pullup}]
+    set vdd_y    [expr {$pullup_y + 0.22}]
+    set drain_y  [expr {$pullup_y - 0.22}]
+    set sae_b_y  [expr {$pullup_y + 0.7}]
+    set jumper_y [expr {$pullup_y + 0.75}]
+    set tap_y    [expr {$p_top - 0.6}]
 
-    # tail enable bar and iso bar
+    # tail enable bar
     rect li [expr {$axis - 1.86}] [expr {$enable_y - 0.085}] [expr {$axis + 1.86}] [expr {$enable_y + 0.085}]
-    rect m2 [expr {$axis - 1.905}] [expr {$iso_y - 0.13}] [expr {$axis + 1.905}] [expr {$iso_y + 0.13}]
 
     # inverter columns
     set stages [llength $buffer_stages]
@@ -750,24 +880,34 @@ proc enable_buffer {tail_y top_y} {
         set source [expr {$x - 0.22}]
         set drain  [expr {$x + 0.22}]
         set n_y [expr {$n_top - $wn / 2.0}]
-        set p_y [expr {$p_top - $wp / 2.0}]
         mosfet nfet $wn 0.15 $x $n_y
-        mosfet pfet $wp 0.15 $x $p_y
 
         # gate, pad to pad
         rect poly [expr {$x - 0.165}] [expr {$p_top + 0.32}] [expr {$x + 0.165}] [expr {$n_top - $wn - 0.275}]
         rect li   [expr {$x - 0.085}] [expr {$p_top + 0.32}] [expr {$x + 0.085}] [expr {$n_top - $wn - 0.275}]
 
-        # supplies
+        # supplies and output
         rect m1 [expr {$source - 0.115}] $n_y [expr {$source + 0.115}] [expr {$tail_y - 0.6}]
-        rect m1 [expr {$source - 0.115}] $vdd_y [expr {$source + 0.115}] $p_y
-
-        # output
-        rect m1 [expr {$drain - 0.115}] $p_y [expr {$drain + 0.115}] $n_y
+        if {$wp ne ""} {
+            set p_y [expr {$p_top - $wp / 2.0}]
+            mosfet pfet $wp 0.15 $x $p_y
+            rect m1 [expr {$source - 0.115}] $vdd_y [expr {$source + 0.115}] $p_y
+            rect m1 [expr {$drain - 0.115}] $p_y [expr {$drain + 0.115}] $n_y
+        } else {
+            rect m1 [expr {$drain - 0.115}] $jumper_y [expr {$drain + 0.115}] $n_y
+        }
         switch $out {
+            sae_b {
+                rect m1 [expr {$drain - 0.115}] $sae_b_y [expr {$drain + 0.115}] $p_y
+                mcon $drain $sae_b_y
+            }
             iso {
                 rect m1 [expr {$drain - 0.115}] $n_y [expr {$drain + 0.115}] $iso_y
                 via1 $drain $iso_y v v
+                rect m2 [expr {$drain - 0.13}] [expr {$iso_y - 0.185}] [expr {$axis + 0.14}] [expr {$iso_y + 0.185}]
+                via1 $drain $jumper_y v v
+                via1 $drain $drain_y h v
+                rect m2 [expr {$drain - 0.13}] $drain_y [expr {$drain + 0.13}] $jumper_y
             }
             tail_en {
                 rect m1 [expr {$drain - 0.115}] $n_y [expr {$drain + 0.115}] $enable_y
@@ -782,10 +922,16 @@ proc enable_buffer {tail_y top_y} {
         set x [expr {$x + 1.03}]
     }
 
+    # iso pull-up, turned, with sae_b on li to its left gate pad
+    mosfet pfet $iso_pullup 0.15 $axis $pullup_y 90
+    set first  [expr {$axis - 1.03 * ($stages - 1) / 2.0}]
+    set pad_x  [expr {$axis - $iso_pullup / 2.0 - 0.32}]
+    rect li $pad_x [expr {$sae_b_y - 0.085}] [expr {$first + 0.305}] [expr {$sae_b_y + 0.085}]
+    rect li [expr {$pad_x - 0.085}] $pullup_y [expr {$pad_x + 0.085}] [expr {$sae_b_y + 0.085}]
+
     # sae port, on the first gate
     # sae enters at the foot of the slice rather than on a channel track, so
     # it crosses no other wiring on its way to the buffer.
-    set first [expr {$axis - 1.03 * ($stages - 1) / 2.0}]
     set port_x [expr {$axis - 2.0}]
     rect li [expr {$port_x - 0.085}] [expr {$turn_y - 0.085}] $first [expr {$turn_y + 0.085}]
     mcon $port_x $turn_y
@@ -797,13 +943,14 @@ proc enable_buffer {tail_y top_y} {
     port make
 
     # well, vdd bar and its straps up to the isolation row
-    rect nwell [expr {$axis - 3.1}] [expr {$vdd_y - 0.4}] [expr {$axis + 3.1}] [expr {$p_top + 0.5}]
-    rect m1 [expr {$axis - 2.65}] [expr {$vdd_y - 0.115}] [expr {$axis + 2.65}] [expr {$vdd_y + 0.115}]
+    rect nwell [expr {$axis - 3.1}] [expr {$pullup_y - 0.6}] [expr {$axis + 3.1}] [expr {$p_top + 0.5}]
+    rect m1 [expr {$axis - 2.765}] [expr {$vdd_y - 0.115}] [expr {$axis + 2.765}] [expr {$vdd_y + 0.115}]
     set strap_y [expr {$top_y + 1.45}]
     foreach side {-1 1} {
-        tap nsd [at $side 2.65] $vdd_y
-        via2 [at $side 2.65] $vdd_y
-        side_rect m3 $side 2.5 $vdd_y 2.8 [expr {$strap_y + 0.165}]
+        tap nsd [at $side 2.65] $tap_y
+        via2 [at $side 2.65] $tap_y
+        side_rect m1 $side 2.535 $vdd_y 2.765 $tap_y
+        side_rect m3 $side 2.5 $tap_y 2.8 [expr {$strap_y + 0.165}]
         side_rect m3 $side 2.035 [expr {$strap_y - 0.165}] 2.8 [expr {$strap_y + 0.165}]
         via2 [at $side 2.2] $strap_y
     }

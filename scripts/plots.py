@@ -30,6 +30,15 @@ class PlotError(Exception):
     pass
 
 
+def run_name(commit, date):
+    """Commit and date of a run, for a footer. Both must be given."""
+    if not re.fullmatch(r"[0-9a-f]{7,40}", commit or ""):
+        raise PlotError(f"{commit!r} is not a commit")
+    if not re.fullmatch(r"\d{4}-\d{2}-\d{2}", date or ""):
+        raise PlotError(f"{date!r} is not a date")
+    return f"commit {commit}, {date}"
+
+
 def save(figure, path, source):
     """Write a PNG whose footer names the run it was drawn from."""
     figure.text(0.01, 0.005, source, fontsize=6, color="0.4", ha="left", va="bottom")
@@ -61,7 +70,7 @@ def largest_squares(sweep, first, second):
     return squares
 
 
-def plot_butterfly(folder, output):
+def plot_butterfly(folder, output, run_label):
     run = run_folders(folder, "read_snm")[0]
     sweep, first, second, supply = butterfly.load_butterfly(run / "butterfly.dat")
     vdd = float(supply[0])
@@ -78,7 +87,7 @@ def plot_butterfly(folder, output):
     axes.set_ylabel("storage node (V)")
     axes.set_title(f"Read butterfly, {run.name}\nlobes {lobes.upper * 1e3:.0f} and {lobes.lower * 1e3:.0f} mV")
     axes.legend(loc="upper right", fontsize=7)
-    save(figure, output, f"schematic, signoff sim read_snm, {run}")
+    save(figure, output, f"read_snm at {run.name}, nominal, schematic; signoff sim at {run_label}")
 
 
 # =============================================================================
@@ -100,7 +109,7 @@ def sample_figures(folder, bench, name):
     return np.array(values)
 
 
-def plot_snm_histogram(folder, output):
+def plot_snm_histogram(folder, output, run_label):
     values = sample_figures(folder, "read_snm", "snm_mv")
     if len(values) < 20:
         raise PlotError(f"{len(values)} read_snm samples, at least 20 needed")
@@ -115,22 +124,26 @@ def plot_snm_histogram(folder, output):
     axes.set_title(f"Read SNM, {len(values)} mismatch samples: mean {mean:.1f} mV, sigma {sigma:.1f} mV",
                    fontsize=9)
     axes.legend(fontsize=7)
-    save(figure, output, f"schematic Monte Carlo, signoff sim read_snm, {folder}")
+    corner = run_folders(folder, "read_snm")[0].name.split("_sample")[0]
+    save(figure, output, f"read_snm at {corner}, {len(values)} mismatch samples, schematic; "
+                         f"signoff sim at {run_label}")
 
 
 # =============================================================================
 # Read in each mode
 # =============================================================================
 
-TRACES = [("clk", "clk"), ("wl15", "wordline 15"), ("dl0", "data line dl0"),
-          ("dlb0", "data line dlb0"), ("sae", "sae"), ("dout0", "dout0")]
+TRACES = [("clk", "clk"), ("wl15", "wordline 15"), ("bl0", "bitline bl0"), ("blb0", "bitline blb0"),
+          ("sense0", "sense node"), ("sense_b0", "sense node, other"), ("iso0", "iso"), ("dout0", "dout0")]
 
 
-def plot_reads(folders, output):
+def plot_reads(folders, output, run_label):
     figure, all_axes = plt.subplots(len(folders), 1, figsize=(6.5, 3.2 * len(folders)), squeeze=False)
     sources = []
     for axes, (label, folder) in zip(all_axes[:, 0], folders):
         run = run_folders(folder, "read_access")[0]
+        # a run whose measurement failed is not drawn
+        sample_figures(folder, "read_access", "access_ns")
         names = [name for name, _ in TRACES] + ["vdd"]
         columns = waves.load(run / "waves.txt", names)
         time = columns["time"]
@@ -148,8 +161,9 @@ def plot_reads(folders, output):
         axes.set_ylabel("V")
         axes.set_title(f"Read of word 31, {label} ({run.name})", fontsize=9)
         axes.legend(fontsize=6, ncol=3, loc="center right")
-        sources.append(str(run))
-    save(figure, output, "whole macro, slice extracted, signoff sim read_access, " + "; ".join(sources))
+        sources.append(run.name)
+    save(figure, output, f"read_access at {', '.join(sources)}, whole macro, slice extracted; "
+                         f"signoff sim at {run_label}")
 
 
 # =============================================================================
@@ -180,7 +194,7 @@ def access_points(rows, row_name):
     return points
 
 
-def plot_access(report, output):
+def plot_access(report, output, run_label):
     rows = read_values(report)
     figure, all_axes = plt.subplots(1, 2, figsize=(8.0, 3.6))
     for axes, (row_name, label, limit) in zip(all_axes, (("read_access_fast", "fast mode, 1.71 V", 4),
@@ -197,7 +211,7 @@ def plot_access(report, output):
         axes.set_ylim(0, limit * 1.1)
         axes.set_title(label, fontsize=9)
         axes.legend(fontsize=6)
-    save(figure, output, f"whole macro, slice extracted, signoff run of bilevel_store, {report}")
+    save(figure, output, f"read_access, whole macro, slice extracted; signoff run of bilevel_store at {run_label}")
 
 
 # =============================================================================
@@ -211,15 +225,22 @@ def main(argv=None):
     parser.add_argument("--read-fast", required=True, help="signoff sim folder of read_access, fast mode")
     parser.add_argument("--read-low", required=True, help="signoff sim folder of read_access, low-voltage mode")
     parser.add_argument("--report", required=True, help="signoff run folder of bilevel_store")
+    parser.add_argument("--commit", required=True, help="commit of the checkout that ran the signoff sims")
+    parser.add_argument("--date", required=True, help="date of those runs, YYYY-MM-DD")
+    parser.add_argument("--report-commit", required=True, help="commit of the sign-off run behind --report")
+    parser.add_argument("--report-date", required=True, help="date of that sign-off run, YYYY-MM-DD")
     parser.add_argument("--out", default="doc/plots")
     args = parser.parse_args(argv)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     try:
-        plot_butterfly(args.snm, out / "read_butterfly.png")
-        plot_snm_histogram(args.snm_samples, out / "read_snm_histogram.png")
-        plot_reads([("fast mode", args.read_fast), ("low-voltage mode", args.read_low)], out / "read_modes.png")
-        plot_access(args.report, out / "access_corners.png")
+        label = run_name(args.commit, args.date)
+        report_label = run_name(args.report_commit, args.report_date)
+        plot_butterfly(args.snm, out / "read_butterfly.png", label)
+        plot_snm_histogram(args.snm_samples, out / "read_snm_histogram.png", label)
+        plot_reads([("fast mode", args.read_fast), ("low-voltage mode", args.read_low)], out / "read_modes.png",
+                   label)
+        plot_access(args.report, out / "access_corners.png", report_label)
     except (PlotError, ValueError, OSError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

@@ -56,11 +56,11 @@ CHAIN_GROUPS = [
     # pre_n
     ("drivers", r"X[PN]O[AB]|X[PN]PO"),
     # sense delay and mode select
-    ("sense",   r"X[PN]F\d|X[PN]L1\d|X[PN]MB|X[PN]S[A-F]|X[PN]R[FL]\d|X[PN]WE"),
+    ("sense",   r"X[PN]F\d|X[PN]L1\d|X[PN]MB|X[PN]S[A-F]|X[PN]R[FL]\d|X[PN]W[EF]"),
     # write delay
     ("sense",   r"X[PN]W\d"),
     # end-of-wordline latch
-    ("sense",   r"X[PN]X[A-F]|X[PN]Q[ABI]|X[PN]H[AB]"),
+    ("sense",   r"X[PN]X[A-G]|X[PN]Q[ABI]|X[PN]H[AB]"),
     # sae delay
     ("sense",   r"X[PN]G\d"),
 ]

@@ -64,3 +64,22 @@ def test_missing_row_fails():
 def test_missing_report_fails(tmp_path):
     with pytest.raises(plots.PlotError):
         plots.read_values(tmp_path)
+
+
+def test_run_name_gives_commit_and_date():
+    assert plots.run_name("947dec7", "2026-12-26") == "commit 947dec7, 2026-12-26"
+
+
+@pytest.mark.parametrize("commit, date", [("", "2026-12-26"), ("947dec7", ""), ("HEAD", "2026-12-26"),
+                                          ("947dec7", "26.12.2026"), ("/tmp/run", "2026-12-26")])
+def test_run_name_without_a_commit_or_date_fails(commit, date):
+    with pytest.raises(plots.PlotError):
+        plots.run_name(commit, date)
+
+
+def test_read_without_its_measured_access_fails(tmp_path):
+    run = tmp_path / "spec" / "read_access" / "tt_mode_0"
+    run.mkdir(parents=True)
+    (run / "post.log").write_text("access: no vector dl0\n")
+    with pytest.raises(plots.PlotError, match="0 values of access_ns"):
+        plots.sample_figures(tmp_path, "read_access", "access_ns")

@@ -155,7 +155,7 @@ def test_current_timing_chain_groups():
         assert groups[name] == "replica"
     for name in ("XPEO", "XPAO", "XNWO", "XPPO", "XPEA"):
         assert groups[name] == "drivers"
-    for name in ("XPW1", "XPXA", "XPXF", "XPHA", "XPG4", "XPRF1", "XNRL3"):
+    for name in ("XPW1", "XPXA", "XPXF", "XPHA", "XPG4", "XPRF1", "XNRL3", "XPWF", "XNL16"):
         assert groups[name] == "sense"
 
 
