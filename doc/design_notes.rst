@@ -827,3 +827,109 @@ moved as explained above, except these:
   two transistor figures agree within 0.1%.
 - read_access's split in fast mode moved up by up to 1.7% (320.2 to
   325.5 mV at fs_cold, 85 C), as at ss_cold against its reference.
+
+21 Reads sensed at a designed split
+-----------------------------------
+
+The read wordline is now ended by the timing chain and the write wordline
+by a write delay, through a latch that wl_on clears, and each slice's sense
+amplifier has a local two-phase enable buffer and its own data-line
+precharge. The steps below were each measured with ``signoff sim`` on the
+whole macro with the slice extracted (build/dev), one bench at one corner,
+before the sign-off run. Failures met on the way, with cause and fix:
+
+1. sae fired before the wordline had closed. With four minimum inverters
+   after the latch, sae crossed vdd/2 at 1.94 ns and the wordline fell
+   through 10% only at 2.21 ns (tt, 85 C, 1.71 V), since the wl_en driver,
+   the NAND3 and the three-stage wordline driver take longer than four light
+   inverters. Two of the four are now 0.3 um long. read_access stops with an
+   error when the isolation closes before the wordline has.
+2. dout was held back by the tail's enable. The output stacks were gated by
+   tail_en, which a NOR with two series PFETs raised in 0.45 ns at ss_cold,
+   -40 C, 1.71 V, and dout followed the latch's decision by 0.4 ns. The
+   stacks now open with iso and the tail follows through an inverter pair:
+   access went from 3.78 to 3.41 ns there.
+3. The local buffers drew 0.145 pC a read in each slice, 64 uA of the
+   supply, against the plan's 7 uA. A copy of the supply deck that printed
+   one slice's buffer current (build/dev/sc2wave) showed 110 uA for 0.6 ns
+   at each edge of sae: the charge of its four nets, whose extracted wiring
+   was 43.7 fF a slice on channel tracks. Drawn inside the sense amplifier
+   block they carry 14.9 fF.
+4. The wordline stayed open 0.36 ns at tt when the chain started from wl_en,
+   and the half-selected bitlines fell 1.34 V. The chain now starts from a
+   copy of wl_en taken ahead of its line driver. Started from that copy
+   alone, the chain ended wl_en before it had risen at sf, -40 C, where the
+   driver's PFET is slow: it peaked at 92% of vdd (chain_timing, which then
+   fails, since it times wl_en from 10 to 90%). The fast term of the end
+   latch also waits for wl_en itself, and every corner now reaches at least
+   97%.
+5. The data lines started every read 50 to 86 mV apart. pre_n ran beside dl
+   on the drawn slice (4.46 fF against 0.41 fF to dlb) and kicked it up as
+   precharge let go, after the clock edge where data_line_imbalance_mv is
+   taken. read_access now also prints data_line_offset_mv as the wordline
+   opens. With the data-line precharge moved beside the bitline precharge
+   and the risers and tracks placed in mirror pairs, it reads 1.5 mV.
+6. read_access's write margin read no flip at all at tt: the cells power up
+   with each row alike, and 0x00 into word 1 and 0xFF into word 31 left
+   every cell as it was. The bench now writes 0x55 and 0xAA, so half the
+   cells of each word flip whatever that state.
+7. Lighter sense nodes were tried with a smaller input pair. At 2.5/0.3 the
+   drawn sense amplifier's systematic offset rose to 2.5 mV and at 3/0.3 to
+   1.96 mV against the 2 mV row, so the pair stays at 4/0.3.
+
+22 Supply current against its 20% target
+----------------------------------------
+
+The specification's 0.3 mA is met, and the target of 0.24 mA (20% margin)
+is not. Each step was measured with ``signoff sim signoff/bilevel_store.toml
+supply_current --corner tt`` on the extracted slice and split by block with
+scripts/supply_split.py. The three attempts at the target, and the steps
+inside them, are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Supply current (mA)
+   * - Before the change (commit 6031eba)
+     - 0.340
+   * - 1: wordline ended by the chain, two-phase local buffer with a NOR,
+       data-line precharge, quarter-load replicas with dummy gates
+     - 0.394
+   * - 1: smaller buffer, end through an AOI and the wl_en gate, eighth-load
+       replicas without dummies, minimum precharge devices
+     - 0.372
+   * - 1: buffer drawn inside the sense amplifier block, tap two inverters
+       after the early copy of wl_en
+     - 0.361
+   * - 2: tap at the early copy itself
+     - 0.318
+   * - 2: data lines drawn symmetric, data-line precharge beside the bitline
+       precharge (pre_n 2.5 fF in the slice against 12.5)
+     - 0.303
+   * - 2: half-load predecoder replica, low-voltage delay held still in fast
+       mode
+     - 0.300
+   * - 3: 5 um isolation driver for a 0.1 ns edge at 1.45 V
+     - 0.305
+   * - 3: the end waits for wl_en itself
+     - 0.309
+   * - 3: NOR tap gated by read_fast, output latch drawn compact
+     - 0.297
+
+Two more steps measured lower and were not kept: a stronger early copy of
+wl_en (0.292 mA) shortened the read wordline until the split at the sense
+nodes was 152 mV at tt and runt pulses of wl_en appeared at sf, -40 C, and
+a 2.5/0.3 input pair failed the systematic-offset row (note 21). Holding the
+isolation off during writes would spare each written sense node about 43 fC
+but would charge iso and sae_b, about 61 fC, so it was not tried.
+
+Of the 0.297 mA, the drawn slices take 0.13 mA (the written data line and
+bitline swing fully, and the sense node follows the written data line), the
+line drivers 0.04 mA (pre_n alone about 0.014), the local buffers about
+0.03, the replica 0.026 (the select copies keep their first stages at full
+size), and the half-selected columns about 0.03. The levers left are the
+cell's read current (a longer access device), a write driver that stops the
+bitline short of 0 V, and wiring of iso (9.3 fF a slice, mostly beside the
+buffer's supply straps). The target stays on signoff/pending as the project
+row supply_current_target.
