@@ -110,13 +110,14 @@ cycle each. Edges are drawn in order and not to scale.
   launch          ____/---------------\_______________/---------------\_____________
   pre_off, wl_on  ____/---------------\_______________/---------------\_____________
   arrived         __________/-----------\___________________/-----------\___________
-  wl_en           ___________/--------\______________________/--------\_____________
-  wordline        ____________/--------\______________________/--------\____________
+  wl_en           ___________/--\___________________________/-----\_________________
+  wordline        ____________/--\___________________________/-----\________________
   sense_on        ____/---------------\_____________________________________________
-  sae             _______________/----\_____________________________________________
-  dout            == last read ====X= word A, held through the write ===============
+  sae             ________________/----\____________________________________________
+  iso, then tail  _________________/---\____________________________________________
+  dout            == last read ======X= word A, held through the write =============
   write_on        ____________________________________/---------------\_____________
-  wd_en           ___________________________________________/--------\_____________
+  wd_en           ____________________________________________/-----\______________
   pre_n           _____/----------------\______________/----------------\___________
 
 Each access runs through the following steps:
@@ -125,23 +126,36 @@ Each access runs through the following steps:
    row, col and data, and the phase gates admit clk according to ce, we and
    rst_n.
 2. pre_off and wl_on rise in every enabled cycle. pre_off raises pre_n at
-   once, so precharge stops before the wordline can open.
+   once, so the bitline and data-line precharge stops before the wordline
+   can open.
 3. launch, the exclusive OR of a rising-edge toggle and its falling-edge
    copy, is high for the high phase of every cycle and starts the replica
    with the address.
-4. The replica copies the slowest address path (port buffer, decoder true
-   buffer, predecoder gate and line, and the select driver with its full
-   line load). arrived rises once both ends are in, two stages later.
-5. wl_en rises when wl_on and arrived are both high. The row gate of the
-   addressed row then raises its wordline through the wordline driver.
-6. In a read, sense_on is high. The mode-selected delay chain, started by
-   wl_en, raises sae while sense_on allows it. The sense amplifier resolves
-   the split on the data lines and its output latch drives dout.
-7. In a write, write_on is high and wd_en follows wl_en. The write driver
-   pulls the data line of the 0 side low through the mux leg.
-8. At the falling edge every phase falls, and wl_en, sae and wd_en with it.
-   pre_n falls only after wl_en, so the bitlines recharge in the low phase
-   with every wordline closed.
+4. The replica copies the slowest address path: the port buffer, the
+   decoder's true buffer, a predecoder gate driving half a predecoder line,
+   and two eighth-load copies of the select driver, one for each direction
+   of col, each with the driver's own first stages. arrived rises once every
+   end is in.
+5. wl_en rises when wl_on and arrived are both high and the end latch is
+   clear. The row gate of the addressed row then raises its wordline.
+6. In a read the chain ends wl_en. In fast mode the tap is a copy of wl_en
+   taken ahead of its line driver, and in low-voltage mode five more stages
+   follow it. The end also waits for wl_en itself to be up. It sets a latch
+   that holds wl_en low until wl_on falls, so the wordline closes about
+   0.25 ns after it opened in fast mode, when the cells have built the
+   designed split.
+7. sae rises from the latch a decoder-and-driver delay later, when the
+   wordline has closed, and is held until sense_on falls. In each slice a
+   local buffer turns sae into a sharp isolation edge (iso) and enables the
+   tail two stages later, so the latch never drives the data lines. The
+   latch resolves the split at its sense nodes, and the output latch drives
+   dout.
+8. In a write, write_on is high and wd_en follows wl_en. The write driver
+   pulls the data line of the 0 side low through the mux leg, and the
+   latch ends wl_en, and wd_en with it, a write delay after wd_en rose.
+9. At the falling edge every phase falls. pre_n falls only after pre_off
+   and wl_en, so the bitlines and the data lines recharge and equalise in
+   the low phase with every wordline closed.
 
 In an idle cycle no phase rises and dout holds. launch still pulses, so the
 replica switches in every cycle. The time from wl_en falling to pre_n falling
@@ -157,19 +171,22 @@ controller (make plots: signoff sim read_access at 1.71 V in fast mode and
 5 Operating modes
 -----------------
 
-The two modes are listed below. The mode pin selects the sense delay only.
+The two modes are listed below. The mode pin selects the read's sense delay
+only.
 
-=====================  =================  =======  ==================================
-Mode                   Supply (V)         Clock    Sense delay after wl_en
+=====================  =================  =======  ======================================
+Mode                   Supply (V)         Clock    End of the read wordline after wl_en
                        min / typ / max
-=====================  =================  =======  ==================================
-Fast, mode = 0         1.71 / 1.8 / 1.89  100 MHz  4 inverters at l = 0.15 um
-Low-voltage, mode = 1  1.45 / 1.5 / 1.55  50 MHz   the same 4, then 4 inverters at
-                                                   l = 0.5 um
-=====================  =================  =======  ==================================
+=====================  =================  =======  ======================================
+Fast, mode = 0         1.71 / 1.8 / 1.89  100 MHz  the early copy of wl_en, gated by
+                                                   read_fast
+Low-voltage, mode = 1  1.45 / 1.5 / 1.55  50 MHz   the early copy, then a NOR with
+                                                   mode_b and 4 inverters
+=====================  =================  =======  ======================================
 
-A NAND-NAND select picks the fast or the long path, gated by sense_on into
-sae. The delay has no figure of its own, since the split at sae judges it.
+The write wordline ends two inverters at l = 0.5 um after wd_en in both
+modes. The delays have no figure of their own: the split at the sense nodes,
+the swing at wordline close and the write margin judge them (section 6).
 
 6 Key parameters
 ----------------

@@ -19,7 +19,13 @@ kit's own mismatch for that device size.
 ## 1 Block diagram
 
 The controller decides the phases of each cycle from the clock edges, and the
-timing chain delays their rising edges and drives the array lines on vdd.
+timing chain delays their rising edges and drives the array lines on vdd. A
+read's wordline is ended by the chain once the cells have built a designed
+split, about 0.25 ns after it opens in fast mode, and sae fires a decoder
+delay later, when the wordline has closed. A write's wordline is ended a
+write delay after wd_en. In each slice a local buffer turns sae into a sharp
+isolation edge and enables the sense amplifier's tail two stages later, and
+the data lines are precharged and equalised beside the bitlines.
 
 ```
          clk  rst_n  ce  we  addr[4:0]  din[7:0]
@@ -36,7 +42,7 @@ timing chain delays their rising edges and drives the array lines on vdd.
   +---------v----+ +--v------------+  |         +-----------v-----------+
   | row_decoder  | | select_driver |  |         |     timing_chain      |
   | NAND2 predec.| | sel, sel_n    |  |         | replica -> arrived    |
-  | NAND3 x16    | +------+--------+  |         | sense delay by mode   |
+  | NAND3 x16    | +------+--------+  |         | end latch, sense tap  |
   |              |<-------|-----------|--wl_en--| wl_en sae wd_en pre_n |
   +------+-------+        |           |         +-----------+-----------+
          | row_n[15:0]    | sel       |                     | pre_n sae wd_en
@@ -53,7 +59,7 @@ The views of the macro are listed below.
 
 | View | Files | Made by |
 |---|---|---|
-| Schematics | circuit/*.spice, one subcircuit a file | hand-written, except row_decoder, column and bilevel_store (scripts/write_netlists.py) |
+| Schematics | circuit/*.spice, one subcircuit a file | hand-written, except row_decoder, column_core, column and bilevel_store (scripts/write_netlists.py) |
 | Layout | layout/column_slice.tcl, doc/column_slice_layout.png | Magic in batch (`make layout`), picture by `make plots-layout` |
 | Controller RTL | rtl/control.sv | hand-written |
 | Routed controller | flow/control_routed.v (committed), build/control.spice | the stock OpenROAD flow (`make flow`), SPICE by write_cdl and scripts/cdl_to_spice.py |
@@ -281,8 +287,8 @@ Two commands do all of the set-up on a fresh machine:
 | `make layout` | Draws the column slice into build/layout/column_slice.gds |
 | `make plots-layout` | Writes doc/column_slice_layout.png from the drawn slice |
 | `make crossings` | Runs each block's shortest bench once at the crossings of process, temperature and supply, outside CI (results in doc/design_notes.rst) |
-| `make plots` | Runs the datasheet's plot benches and writes doc/plots/*.png, with access against corner from a sign-off run's folder (`PLOTS_REPORT`) |
-| `make mismatch` | Runs function_short in low-voltage mode at 1.45 V and ss_cold on 10 fixed-seed mismatch samples, outside CI |
+| `make plots` | Runs the datasheet's plot benches and writes doc/plots/*.png, with access against corner from a sign-off run's folder (`PLOTS_REPORT`, named by `PLOTS_REPORT_COMMIT` and `PLOTS_REPORT_DATE`); a simulation that cannot run stops it |
+| `make mismatch` | Runs function_short in low-voltage mode at 1.45 V, sf_hot and -40 C, where the split at the sense nodes is smallest, on 20 fixed-seed mismatch samples, outside CI |
 
 `make` chooses the job count from the cores and the memory available, since
 each whole-macro ngspice run holds about 2.4 GB (`MACRO_RUN_MB`, 2400 by
