@@ -13,12 +13,8 @@ locked limits, by working concrete cases through it at the worst corner. A
 second reading of the plan added cases C1 to C3. A reading of the built
 macro's netlists, waveforms and run folders added R16 to R21 and R27, and a
 review of the changed plan R22 to R26. Each finding in the table below was
-worked into the design. R16 to R20 and R22 to R26 change the read and the
-write themselves (sense timing, wordline ends, the sense enable, data-line
-equalisation and the replica) and are not yet built, so they are not in the
-table. The table gives the failing case, its severity, the fix and the test
-or run that covers it. A cover marked pending is listed in
-``signoff/pending`` and is not yet run.
+worked into the design. The table gives the failing case, its severity, the
+fix and the test or run that covers it.
 
 2 Findings
 ----------
@@ -171,13 +167,16 @@ The findings are listed below.
        added its wire capacitance. Every read and half-select swings each
        bitline of the open row fully.
      - Serious
-     - Split by block (scripts/supply_split.py) and three recorded attempts
-       on the timing chain: the read wordline ended at sae, a shorter sense
-       delay, low-voltage stages gated by mode, a half-size replica. None kept
-       every read right below 0.3 mA.
-     - supply_current, extracted slice: 0.336 mA, best attempt 0.320 mA
-       (doc/design_notes.rst, note 11), and 0.351 mA in the sign-off run
-       after the fixes of note 12. Missed, listed on signoff/pending.
+     - Split by block, for write and read cycles (scripts/supply_split.py).
+       Three attempts on the timing chain alone missed (doc/design_notes.rst,
+       note 11). The read and the write were then changed themselves (R16,
+       R17, R19, R20, R24): wordlines ended by the chain, a two-phase local
+       sense enable, data lines precharged in the slice, eighth-load select
+       replicas, and a slice drawn with light switching nets.
+     - supply_current (tt, extracted slice, every sign-off run). The 20%
+       margin target, 0.24 mA, is the project row supply_current_target,
+       missed after three recorded attempts (note 22) and listed on
+       signoff/pending.
    * - R8
      - The sign-off took 53 minutes against an aim of 30, set by one
        35-minute function_full run. The print step of ``.tran`` also capped
@@ -223,6 +222,107 @@ The findings are listed below.
        (function_short, wl_en falling to pre_n falling, at least 0 ns over
        every access, every corner), and read_access prints the same figure:
        0.281 ns at ss_cold, -40 C, 1.71 V and 0.368 ns at 1.45 V.
+   * - R16
+     - The sense amplifier fired at a split of 0.33 to 1.02 V in fast mode
+       and 1.0 to 1.35 V in low-voltage mode, and the wordline stayed open
+       to the falling clock edge, so the selected bitline of all 16 columns
+       fell to 0 V in every read and the half-selected ones in every write.
+     - Serious
+     - The read wordline is ended by the timing chain: a tap of the
+       mode-selected chain, started from an early copy of wl_en, sets a
+       latch that ends wl_en, and sae follows the latch a decoder-and-driver
+       delay later. The write wordline ends a write delay after wd_en. The
+       chain is timed for a split of at least 150 mV at the sense nodes
+       where the cell is weakest.
+     - bitline_split_low (specification) and bitline_split_fast (project),
+       split_mv of read_access at every corner and both temperatures.
+       read_access prints the swing of the selected and half-selected
+       bitlines when the wordline has closed, and the write margin of the
+       cells that its writes flip. supply_current.
+   * - R17
+     - sae took 0.42 to 0.96 ns from 10 to 90% on its extracted line, and
+       while it rose the tail conducted with the isolation on, so the data
+       line that should stay high fell by 100 to 180 mV.
+     - Serious
+     - A local buffer in each slice turns sae into a sharp isolation edge
+       (iso) and enables the tail two stages later.
+     - sense_edge_low (project): iso's 10 to 90% rise at ss_cold and
+       sf_hot, -40 C, 1.45 V, at most 0.1 ns. read_access prints
+       sae_rise_ns and data_line_dip_mv at every point.
+   * - R18
+     - The sense nodes held 19.1 and 18.6 fF with 7.15 fF between them,
+       from metal 4 risers.
+     - Serious
+     - The sense amplifier is drawn as a compact mirror pair without risers
+       on its sense nodes.
+     - Extraction of the slice (README 2.1). systematic_offset (project
+       row of signoff/column_slice.toml, slice_offset at every corner and
+       both temperatures, at most 2 mV).
+   * - R19
+     - The data lines were restored only through the selected mux leg and
+       started the next access up to 69 mV apart, one above vdd.
+     - Serious
+     - Each slice precharges and equalises its data lines while pre_n is
+       low. The slice is drawn so that every switching net couples to dl
+       and dlb alike, since pre_n alone had pushed them 50 to 86 mV apart
+       as precharge let go.
+     - data_line_imbalance_fast and data_line_imbalance_low (project,
+       read_access, at most 10 mV at the clock edge). read_access prints
+       data_line_offset_mv as the wordline opens.
+   * - R20
+     - The replica's select copy charged a full select-line load twice a
+       cycle, 27 uA.
+     - Minor
+     - Eighth-load copies of the select driver (circuit/select_replica.spice)
+       and a half-load predecoder copy.
+     - decode_margin_fast and decode_margin_low (project, read_access).
+       The supply split (README) gives the replica's charge.
+   * - R22
+     - Near vdd the mux passes the split through its PFET alone, so the
+       sense nodes trail the bitline by up to about 180 mV at the slow
+       corner.
+     - Serious
+     - The split is defined and measured at the sense nodes when the
+       isolation closes (iso at 90% of vdd). The mux PFET is 1.68 um. The
+       wordline closes before sae, so the data lines and sense nodes catch
+       up with the bitline while it closes.
+     - read_access prints the split at the bitlines, the data lines and the
+       sense nodes at that instant. split_mv is the sense nodes'.
+   * - R23
+     - The smallest split was at 85 C, since at 1.45 V the logic speeds up
+       hot while the cell's access device weakens.
+     - Serious
+     - The chain is judged at both temperatures at every corner, with four
+       more stages in low-voltage mode to leave room for a read assist at
+       0.7 of the cell current.
+     - bitline_split_low and bitline_split_fast at -40 and 85 C, every
+       corner. The crossings (doc/design_notes.rst).
+   * - R24
+     - A wordline ended at sae would still let every line fall about 0.6 V
+       more while it closes.
+     - Serious
+     - The read wordline is ended from the chain's tap, ahead of sae by a
+       decoder-and-driver delay, and the write wordline is self-timed.
+     - read_access prints the swing at wordline close for the selected and
+       half-selected columns. The supply split (README).
+   * - R25
+     - A replica scaled below the kit's minimum widths runs ahead of the
+       select line, and col falling is the slower direction.
+     - Serious
+     - Each select copy keeps its first stages at full size and scales only
+       its output stage (at the kit's minimum) and its load. One copy
+       follows col rising and one col falling.
+     - decode_margin_fast, decode_margin_low and decode_share_low (project,
+       at least 25% of the replica delay at sf_hot and fs_cold, -40 C,
+       1.45 V). read_access prints the margin of each direction.
+   * - R26
+     - One sharp sae still lets the tail conduct 35 to 55 ps before the
+       isolation is off.
+     - Serious
+     - The local buffer enables the tail two stages after iso.
+     - read_access prints isolation_overlap_ns (iso at 90% against tail_en
+       at 10%) at every point. The overlap at ff_hot, 1.89 V and tt, 85 C
+       is in doc/design_notes.rst.
    * - R21
      - The sign-off took 55 to 74 minutes on 8 cores and about 300
        core-minutes (302 in the clean-clone run of commit 86edad9), so a
