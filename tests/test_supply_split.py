@@ -299,8 +299,8 @@ def test_report_needs_the_bench_figure(tmp_path):
 # -----------------------------------------------------------------------------
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is needed")
 def test_known_currents_of_each_block(tmp_path, capsys):
+    assert shutil.which("ngspice"), "ngspice is needed to run the split deck"
     source = folder(tmp_path)
     target = tmp_path / "split"
 
