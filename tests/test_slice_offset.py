@@ -5,11 +5,10 @@
 # point, so the search is checked without the slice or the kit models.
 
 import pathlib
-import re
-import shutil
-import subprocess
 
 import pytest
+
+from tests import offset_decks
 
 DECK = pathlib.Path(__file__).resolve().parent.parent / "bench" / "slice_offset.sp"
 
@@ -18,55 +17,15 @@ DECK = pathlib.Path(__file__).resolve().parent.parent / "bench" / "slice_offset.
 # Synthetic deck
 # -----------------------------------------------------------------------------
 
-def measurement_lines():
-    """Title, parameters, split source and .control block of the deck."""
-    lines = DECK.read_text().splitlines()
-    kept = [lines[0]]
-    inside = False
-    for line in lines[1:]:
-        if line.startswith(".control"):
-            inside = True
-        if inside or line.startswith((".param", ".csparam", "Vsplit")):
-            kept.append(line)
-        if line.startswith(".endc"):
-            inside = False
-    assert any(l.startswith(".endc") for l in kept)
-    assert any(l.startswith("Vsplit") for l in kept)
-    return kept
-
-
 def synthetic_deck(decision, dl_split="SPLIT", sae=True, dout=True):
-    """decision: dout as a fraction of vdd in the split SPLIT of the second cycle."""
-    split = dl_split.replace("SPLIT", "v(split)")
-    sources = [
-        "Vdd vdd 0 {vdd}",
-        "Bdl  dl  0 V = {vdd} - {common} + 0.5*(" + split + ")",
-        "Bdlb dlb 0 V = {vdd} - {common} - 0.5*(" + split + ")",
-    ]
-    if dout:
-        # settles only after the second sae has fallen
-        sources.append("Bdout dout 0 V = {vdd}*(time > {period} + {t_close} + 0.5e-9)*("
-                       + decision.replace("SPLIT", "v(split)") + ")")
-    if sae:
-        sources.append("Vsae sae 0 PULSE(0 {vdd} {t_fire} {edge} {edge} "
-                       "{t_close-t_fire-edge} {period})")
-    else:
-        sources.append("Vsae sae 0 0")
-    lines = measurement_lines()
-    index = next(i for i, l in enumerate(lines) if l.startswith(".control"))
-    return "\n".join(lines[:index] + sources + lines[index:] + [".end", ""])
+    """dout settles only after the second sae has fallen."""
+    return offset_decks.synthetic_deck(DECK, decision, "{period} + {t_close} + 0.5e-9",
+                                       dl_split, sae, dout)
 
 
 def run(tmp_path, text):
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is needed to check the deck"
-    path = tmp_path / "synthetic.sp"
-    path.write_text(text)
-    result = subprocess.run([ngspice, "-b", str(path)], cwd=tmp_path,
-                            capture_output=True, text=True, timeout=300)
-    figures = {name: float(value) for name, value in
-               re.findall(r"^(systematic_offset\w*) = (\S+)", result.stdout, re.MULTILINE)}
-    return result.returncode, figures, result.stdout + result.stderr
+    code, found, log = offset_decks.run(tmp_path, text, r"systematic_offset\w*")
+    return code, dict(found), log
 
 
 def assert_fails(tmp_path, text, message):
