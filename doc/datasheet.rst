@@ -424,17 +424,39 @@ script.
 ==============================  ==========  =======================
 Item                            Area (um2)  Size
 ==============================  ==========  =======================
-Column slice, 16 bits           895.5       7.40 by 121.0 um
-Per bit of the slice            56.0
+Column slice, 16 bits           775.6       7.15 by 108.47 um
+Per bit of the slice            48.5
 Bitcell                         14.9        5.1 by 2.92 um
 ==============================  ==========  =======================
 
-The slice grew from 824.1 to 895.5 um2 when its sense risers were redrawn as
-a shielded mirror pair (doc/design_notes.rst, note 12). The rest of the
-macro and the routed controller are not drawn, so no macro area is given.
-The slice's extraction in the sign-off run holds 226.9 fF of wiring, with
-20.6 and 20.2 fF on bl and blb, 10.3 and 9.5 fF on dl and dlb, and 19.1 and
-18.6 fF on the two sense nodes.
+The slice holds 140 devices. Its sense amplifier is drawn as a compact
+mirror pair below the periphery, with its local enable buffer inside the
+block and without risers on its sense nodes, and the output latch as a
+second compact block. The data-line precharge sits beside the bitline
+precharge. The rest of the macro and the routed controller are not drawn,
+so no macro area is given. The slice's wiring from its extraction
+(``signoff extract signoff/column_slice.toml column_slice``, the C elements
+of build/extracted/column_slice.spice summed by net) is listed below.
+
+==========================  ==============  ==========================================
+Net                         Wiring (fF)     Note
+==========================  ==============  ==========================================
+bl / blb                    21.36 / 20.47   16 cells and 5 tap rows
+dl / dlb                    14.16 / 14.13   every switching net couples to both alike
+                                            within 0.2 fF
+sense / sense_b             4.87 / 4.91     0.89 fF between them, 0.27 / 0.29 fF to
+                                            iso, 1.27 / 1.29 fF to vdd, none to sae
+pre_n                       2.51
+sae, sae_b, iso             0.95, 2.35,
+                            9.31
+iso_b, tail_en              1.66, 2.17
+hold / hold_b, dout         2.17 / 2.94,
+                            1.30
+All nets                    206.6           548 capacitors
+==========================  ==============  ==========================================
+
+The systematic offset of the drawn sense amplifier, with no mismatch, is a
+project row of the slice's configuration (slice_offset, section 7).
 
 .. image:: column_slice_layout.png
    :width: 40%
@@ -552,7 +574,7 @@ reset_unknowns     0           0            at most 0
 ~~~~~~~~~~
 
 The real-number model (model/bilevel_store_model.sv) replaces the analog
-part of the macro. Its delays are listed below. The controller's logic runs
+part of the macro. Its events are listed below. The controller's logic runs
 in zero time, and falling edges follow the phases at once.
 
 ==============================  ==========================================  ================================
@@ -560,17 +582,24 @@ Event                           Model                                       Para
 ==============================  ==========================================  ================================
 launch and phases               clk edge plus T_LAUNCH or T_PHASE           T_LAUNCH, T_PHASE
 arrived (decoded in the model)  launch rising plus T_REPLICA                T_REPLICA
-wl_en                           wl_on and arrived
-Wordline open                   wl_en rising plus T_WORDLINE                T_WORDLINE
-Split on the data lines         I_READ / C_BITLINE times the time since     I_READ_UA, C_BITLINE_FF
-                                the wordline opened, at most vdd
-sae                             wl_en rising plus the mode's sense delay    T_SENSE_FAST, T_SENSE_LOW
+wl_en                           wl_on and arrived and not ended
+ended (the end latch)           set by wl_en rising plus the mode's sense   T_SENSE_FAST, T_SENSE_LOW,
+                                delay in a read, or wd_en rising plus       T_WRITE
+                                T_WRITE in a write; cleared by wl_on
+Wordline                        opens T_WORDLINE after wl_en rises and      T_WORDLINE, T_WORDLINE_OFF
+                                closes T_WORDLINE_OFF after it falls
+Split at the sense nodes        K_SENSE times I_READ / C_BITLINE times the  I_READ_UA, C_BITLINE_FF,
+                                time the wordline was open before sae       K_SENSE
+sae                             ended plus T_SAE, while sense_on is high;   T_SAE
+                                wl_en falling does not clear it
 dout                            sae plus T_RESOLVE + TAU ln(0.2 V / split)  T_RESOLVE_RISE, T_RESOLVE_FALL,
                                 by direction, unknown below 25 mV           TAU_RESOLVE
 ==============================  ==========================================  ================================
 
-Read access in the model is then T_LAUNCH + T_REPLICA + T_SENSE + T_RESOLVE
-+ TAU ln(0.2 V / split). The model bench (model/characterise.py) simulates
+Read access in the model is then T_LAUNCH + T_REPLICA + T_SENSE + T_SAE +
+T_RESOLVE + TAU ln(0.2 V / split), where T_SENSE runs from wl_en rising to
+wl_en falling in a read and K_SENSE is the share of the cell's fall that
+reaches the sense nodes. The model bench (model/characterise.py) simulates
 each block alone at the run's corner, fits the parameters, reads in Icarus,
 and compares the access with a read of the whole macro at the same corner
 (extracted slice, routed controller). That read is read_access's falling
