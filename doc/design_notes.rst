@@ -933,3 +933,102 @@ cell's read current (a longer access device), a write driver that stops the
 bitline short of 0 V, and wiring of iso (9.3 fF a slice, mostly beside the
 buffer's supply straps). The target stays on signoff/pending as the project
 row supply_current_target.
+
+23 Crossings and mismatch on the chain-ended read
+-------------------------------------------------
+
+``make crossings`` was run in full on commit 3d8cac5 (build/crossings),
+with the routed controller and the drawn slice extracted: the cell and sense
+amplifier benches with 20 Monte Carlo samples, slice_read, and read_access
+and function_short nominal at each crossing in both modes. Every row was met
+at every crossing, and function_short read 64 of 64 bits, 16 reset bits and
+40 hold bits in each run. The figures below are the macro's, from the
+post.log of each read_access run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Mode, supply
+     - Access (ns)
+     - Split at the sense nodes (mV)
+     - Swing, selected / half-selected (mV)
+     - Isolation edge (ns)
+     - Write margin (ns)
+   * - ss, 85 C
+     - fast, 1.71 V
+     - 2.883
+     - 224.2
+     - 357 / 739
+     - 0.066
+     - 0.351
+   * - ss, 85 C
+     - low, 1.45 V
+     - 4.342
+     - 319.0
+     - 573 / 1050
+     - 0.079
+     - 0.403
+   * - ff, -40 C
+     - fast, 1.89 V
+     - 1.656
+     - 270.7
+     - 555 / 1077
+     - 0.045
+     - 0.154
+   * - sf, -40 C
+     - fast, 1.71 V
+     - 2.470
+     - 238.0
+     - 623 / 1049
+     - 0.063
+     - 0.220
+   * - sf, -40 C
+     - low, 1.45 V
+     - 4.340
+     - 235.8
+     - 969 / 1374
+     - 0.096
+     - 0.242
+   * - fs, 85 C
+     - fast, 1.71 V
+     - 2.414
+     - 212.7
+     - 320 / 688
+     - 0.061
+     - 0.235
+   * - fs, 85 C
+     - low, 1.45 V
+     - 3.529
+     - 305.7
+     - 460 / 930
+     - 0.067
+     - 0.437
+   * - ff, 85 C
+     - low, 1.55 V
+     - 2.476
+     - 323.9
+     - 590 / 1125
+     - 0.058
+     - 0.424
+
+The cell benches' worst means were 280.1 mV of read SNM (sf, -40 C,
+1.45 V) and 421.1 mV of write trip (fs, 85 C, 1.45 V), and the sense
+offset's sigma was 6.11 mV at most (sf, -40 C). slice_read read 4 of 4 bits
+at each crossing. The smallest write margin, 0.154 ns at ff, -40 C, 1.89 V,
+is where the write delay's long-channel inverters run fastest against the
+cell's flip. The isolation and the tail never overlapped: the tail started
+20 to 83 ps after iso reached 90% of vdd.
+
+At ff_hot, 85 C, 1.89 V in fast mode (``signoff sim ... read_access --at
+vdd=1.89``, build/dev/ra_ff189) iso rose in 0.049 ns and the tail started
+20 ps after it reached 90% of vdd, with a split of 250.4 mV and an access of
+1.742 ns. At tt, 85 C the sign-off run gives the same figures at 1.71 and
+1.45 V (README, section 2.4).
+
+``make mismatch`` ran function_short in low-voltage mode at sf_hot, -40 C,
+1.45 V, where the split at the sense nodes is smallest in that mode, on 20
+fixed-seed mismatch samples (build/mismatch, commit 3d8cac5). Every sample
+read 64 of 64 bits, 16 reset bits and 40 hold bits. The precharge wait ran
+from 7.256 to 7.693 ns over the samples (sigma 0.1 ns) against 7.519 ns
+nominal, so the draws did act on the macro.
