@@ -13,9 +13,12 @@ sense_offset: sense amplifier input offset by bisection over single-step transie
 * split held by Vsplit, fire sae and keep dout. A positive offset_mv means dl
 * must exceed dlb by that much to read 1.
 * dout is read just before the next develop would start, because at ss, -40 C
-* the output latch is still settling when sae falls.
+* the output latch is still settling when sae falls. sae fires 1.6 ns after
+* the split is applied and stays high 2 ns: the local buffer enables the
+* tail about 0.5 ns after sae at ss_cold, 1.45 V, and with a 1.4 ns pulse 8
+* of 200 mismatch samples there left trials near their flip point unresolved.
 .param bottom=-45m  top=45m  resolution=0.25m  nudge=0.1m  guard=2m  common=40m
-.param period=5n  t_dev=1.2n  t_fire=3.4n  t_close=4.8n  edge=100p
+.param period=5n  t_dev=1.2n  t_fire=2.8n  t_close=4.8n  edge=100p
 .param t_read={period+t_dev-100p}
 .csparam bottom={bottom} top={top} resolution={resolution} nudge={nudge} guard={guard}
 .csparam t_fire={t_fire} t_read={t_read}
@@ -98,7 +101,9 @@ Cdout dout vss 10f
 Vpace pace 0 PWL(0 0 {t_fire} 0 {t_fire+50p} 1m {t_fire+100p} 0 {t_fire+150p} 1m
 + {t_fire+200p} 0 {t_fire+250p} 1m {t_fire+300p} 0 {t_fire+350p} 1m {t_fire+400p} 0
 + {t_fire+450p} 1m {t_fire+500p} 0 {t_fire+550p} 1m {t_fire+600p} 0
-+ {t_fire+650p} 1m {t_fire+700p} 0 {t_fire+750p} 1m {t_fire+800p} 0 {period} 0) r=0
++ {t_fire+650p} 1m {t_fire+700p} 0 {t_fire+750p} 1m {t_fire+800p} 0
++ {t_fire+850p} 1m {t_fire+900p} 0 {t_fire+950p} 1m {t_fire+1000p} 0
++ {t_fire+1050p} 1m {t_fire+1100p} 0 {t_fire+1150p} 1m {t_fire+1200p} 0 {period} 0) r=0
 Rpace pace 0 1k
 
 .control

@@ -657,15 +657,13 @@ mode.
 12 What is not met
 ------------------
 
-One item stays open on signoff/pending.
+Every row of the specification is met. One project row stays open on
+signoff/pending.
 
-- Supply current. The macro draws 0.340 mA at tt, 1.8 V, 100 MHz against
-  the limit of 0.3 mA (sign-off, extracted slice, routed controller), missed
-  after three recorded attempts on the timing chain (doc/design_notes.rst,
-  note 11). With the 20 ps print step of earlier runs it read 0.338 mA, and
-  0.351 mA before the controller took over the phases. Most of the rest is
-  the full bitline swing of the half-selected columns in writes.
-
-The sign-off now takes 28.8 minutes on 8 cores and 183.2 core-minutes, within
-its budget of 30 minutes and 200 core-minutes (doc/design_notes.rst, note
-20).
+- Supply current target. The macro draws SUPPLY_MA mA at tt, 1.8 V, 100 MHz
+  (sign-off, extracted slice, routed controller), within the
+  specification's 0.3 mA but above the target of 0.24 mA that leaves 20%
+  margin, missed after three recorded attempts (doc/design_notes.rst, note
+  22). Most of the rest is the full swing of the written data line and
+  bitline, the line drivers, the local sense buffers and the replica's
+  full-size first stages.

@@ -97,10 +97,17 @@ def judge(columns):
     found = {name: [] for name in ("launch_to_wl_en", "wl_en_rise", "pre_off_to_pre_n", "pre_n_rise",
                                    "wl_en_to_sae", "sae_rise", "wl_en_to_wd_en", "wd_en_rise",
                                    "wl_en_read_open", "wl_en_write_open")}
+    peaks, runts = [], []
     for launch, begin, end in access_windows(time, columns["launch"], vdd):
         enable = rise("wl_en", begin, end)
         found["launch_to_wl_en"].append(enable - launch)
-        found["wl_en_rise"].append(edge("wl_en", enable))
+        window = (time >= begin) & (time <= end)
+        peaks.append(float(np.max(columns["wl_en"][window])) / vdd)
+        # a wl_en ended short of 90% has no 10 to 90% edge
+        try:
+            found["wl_en_rise"].append(edge("wl_en", enable))
+        except waves.WaveError as error:
+            runts.append(str(error))
         precharge = rise("pre_n", begin, end)
         found["pre_off_to_pre_n"].append(precharge - rise("pre_off", begin, end))
         found["pre_n_rise"].append(edge("pre_n", precharge))
@@ -123,7 +130,12 @@ def judge(columns):
     for kind, name in (("read", "wl_en_to_sae"), ("write", "wl_en_to_wd_en")):
         if not found[name]:
             raise waves.WaveError(f"the run holds no {kind} access")
+    if runts:
+        # the edge is left out, so its rows get no value, and the peak tells why
+        del found["wl_en_rise"]
+        print(f"chain_timing: no wl_en rise printed, {runts[0]}", file=sys.stderr)
     figures = {f"{name}_ns": 1e9 * max(values) for name, values in found.items()}
+    figures["wl_en_peak_pct"] = 100 * min(peaks)
     figures["precharge_wait_ns"] = 1e9 * waves.precharge_wait(time, columns["wl_en"], columns["pre_n"], vdd)
     return figures
 

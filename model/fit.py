@@ -198,7 +198,10 @@ def sense_share(slope, current_ua, capacitance_ff):
     if not current_ua > 0 or not capacitance_ff > 0:
         raise ModelError(f"no bitline slope from {current_ua:.3g} uA and {capacitance_ff:.3g} fF")
     share = slope / (current_ua / capacitance_ff)
-    if not 0.2 < share < 1.2:
+    # At ss_cold, 1.45 V the sense nodes hold only 0.16 of it, as the mux
+    # PFET passes the split at little overdrive, so the floor only catches
+    # a fit that found no split at all.
+    if not 0.05 < share < 1.2:
         raise ModelError(f"the sense nodes hold {share:.3g} of the bitline split")
     return share
 

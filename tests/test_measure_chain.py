@@ -74,7 +74,7 @@ def test_known_figures():
     expected = {"launch_to_wl_en_ns": 0.6, "wl_en_rise_ns": 0.16, "pre_off_to_pre_n_ns": 0.28,
                 "pre_n_rise_ns": 0.24, "wl_en_to_sae_ns": 0.5, "sae_rise_ns": 0.36,
                 "wl_en_to_wd_en_ns": 0.15, "wd_en_rise_ns": 0.12, "precharge_wait_ns": 0.2,
-                "wl_en_read_open_ns": 4.5, "wl_en_write_open_ns": 4.5}
+                "wl_en_read_open_ns": 4.5, "wl_en_write_open_ns": 4.5, "wl_en_peak_pct": 100.0}
     assert set(found) == set(expected)
     for name, value in expected.items():
         assert found[name] == pytest.approx(value, abs=2e-3), name
@@ -110,6 +110,16 @@ def test_wordline_enable_ended_by_the_chain(opens):
     assert found["precharge_wait_ns"] == pytest.approx(4.7 - max(opens), abs=2e-3)
 
 
+@pytest.mark.parametrize("tops", [(0.8, 1.0), (1.0, 0.8)])
+def test_wl_en_ended_short_of_90_percent_has_no_edge(tops, capsys):
+    read_top, write_top = tops
+    found = chain.judge(chain_columns([{**READ, "enable_top": read_top * VDD},
+                                       {**WRITE, "enable_top": write_top * VDD}]))
+    assert "wl_en_rise_ns" not in found
+    assert found["wl_en_peak_pct"] == pytest.approx(80.0, abs=0.1)
+    assert "never reaches 90%" in capsys.readouterr().err
+
+
 def test_rise_time_of_a_plain_ramp():
     time = np.linspace(0.0, 2 * NS, 2001)
     values = np.clip((time - 0.5 * NS) / NS, 0.0, 1.0) * VDD
@@ -130,7 +140,6 @@ def test_rise_time_of_an_edge_with_a_slow_tail():
 @pytest.mark.parametrize("accesses, message", [
     ([{**READ, "line": None}, WRITE], "sae"),
     ([READ, {**WRITE, "line": None}], "wd_en"),
-    ([{**READ, "enable_top": 0.8 * VDD}, WRITE], "90%"),
     ([READ, {**WRITE, "enable_top": 0.4 * VDD}], "wl_en"),
     ([READ, READ], "no write access"),
     ([WRITE, WRITE], "no read access"),
@@ -202,7 +211,7 @@ def test_command_prints_each_figure(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(chain, "simulate", lambda corner: path)
     assert chain.main(environment(tmp_path, MODEL_CASES / "slice.spice")) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert len(printed) == 11
+    assert len(printed) == 12
     assert float(printed["wl_en_to_sae_ns"]) == pytest.approx(0.5, abs=2e-3)
 
 

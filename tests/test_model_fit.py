@@ -271,6 +271,7 @@ def test_bad_split_line_fails(points, message):
 
 def test_sense_share():
     assert fit.sense_share(0.7, 100.0, 50.0) == pytest.approx(0.35)
+    assert fit.sense_share(0.32, 100.0, 50.0) == pytest.approx(0.16)
     assert fit.sense_share(0.5, 50.0, 100.0) == pytest.approx(1.0)
 
 
@@ -278,7 +279,7 @@ def test_sense_share():
     (1.0, 0.0, 50.0, "no bitline slope"),
     (1.0, 100.0, -5.0, "no bitline slope"),
     (4.0, 100.0, 50.0, "hold"),
-    (0.2, 100.0, 50.0, "hold"),
+    (0.08, 100.0, 50.0, "hold"),
 ])
 def test_bad_sense_share_fails(slope, current, capacitance, message):
     with pytest.raises(ModelError, match=message):

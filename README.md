@@ -136,19 +136,25 @@ the figures over corners.
 
 ### 2.1 The column slice
 
-The slice (column_slice: 16 cells, precharge, one mux leg, the write driver
-and the sense amplifier that it shares with its neighbour) is drawn by
-layout/column_slice.tcl with Magic's sky130 device generators. It has zero
-DRC errors in Magic's rules and the kit's KLayout deck, and its 129 devices
-and 27 ports match the schematic in LVS. Its area is 895.5 um2 (7.40 um wide),
-or 56.0 um2 for each of its 16 bits, of which the bitcell itself takes
-14.9 um2 (5.1 by 2.92 um). Capacitance extraction of the drawn layout
-(`signoff extract signoff/column_slice.toml column_slice`, summed over the
-capacitors of build/extracted/column_slice.spice) gives 226.9 fF of wiring, with 20.6 and
-20.2 fF on bl and blb, 10.3 and 9.5 fF on dl and dlb, and 19.1 and 18.6 fF on
-the two sense nodes, whose risers are drawn as a mirror pair between vss
-shields. doc/column_slice_layout.png
-(`make plots-layout`) shows it.
+The slice (column_slice: 16 cells, the bitline and data-line precharge, one
+mux leg, the write driver and the sense amplifier that it shares with its
+neighbour) is drawn by layout/column_slice.tcl with Magic's sky130 device
+generators. It has zero DRC errors in Magic's rules and the kit's KLayout
+deck, and its 140 devices and 27 ports match the schematic in LVS. Its area
+is 775.6 um2 (7.15 by 108.47 um), or 48.5 um2 for each of its 16 bits, of
+which the bitcell itself takes 14.9 um2 (5.1 by 2.92 um). The sense
+amplifier, with its local enable buffer, is drawn as a compact mirror pair
+without risers on its sense nodes, and the output latch as a second compact
+block. Capacitance extraction of the drawn layout (`signoff extract
+signoff/column_slice.toml column_slice`, summed by net over the capacitors
+of build/extracted/column_slice.spice) gives 206.6 fF of wiring, with 21.4
+and 20.5 fF on bl and blb, 14.2 and 14.1 fF on dl and dlb, 4.87 and 4.91 fF
+on the two sense nodes (1.27 and 1.29 fF of it to vdd, 0.27 and 0.29 fF to
+iso, none to sae), 9.3 fF on iso and 2.5 fF on pre_n. Every net that
+switches couples to dl and dlb within 0.2 fF of each other. The drawn sense
+amplifier's own offset, with no mismatch, is at most 2 mV at every corner
+and both temperatures (systematic_offset). doc/column_slice_layout.png
+(`make plots-layout`) shows the slice.
 
 ### 2.2 Read SNM budget beside the Monte Carlo
 
@@ -173,7 +179,7 @@ with the probability of a 4-sigma tail lies 10 to 12 mV lower (tt 270.4,
 ss_cold 273.1, ff_hot 253.2, sf_hot 225.6, fs_cold 290.7 mV), close to the
 per-lobe mean minus 4 sigma.
 
-### 2.3 Time and memory of the sign-off run
+### 2.5 Time and memory of the sign-off run
 
 `.ci/run` on a clean clone of commit 4faeb32 took 28.8 minutes on 8 cores,
 against a budget of 30 minutes and 200 core-minutes. The macro's spec check
@@ -221,21 +227,20 @@ notes 5 and 20): 1 ns where only bits are judged, and fine steps only in the
 windows that read_access and the model's transistor read measure, checked
 against 10 ps references.
 
-### 2.4 Crossings and mismatch
+### 2.6 Crossings and mismatch
 
 The crossings (`make crossings`) and the whole-macro mismatch run (`make
-mismatch`) run outside CI, and their results are in doc/design_notes.rst,
-notes 13 and 14. Both were run before the controller decided the phases.
-On the routed controller only function_short at ff, -40 C, 1.89 V and sf,
--40 C, 1.71 V in fast mode was run again, and read every bit (note 13). Every cell, sense amplifier and slice row was met at every
-crossing. The macro lost reads in fast mode at -40 C there too (ff, 1.89 V,
-60 of 64 bits, and sf, 56), the failure of note 12. After its fixes both
-crossings read 64 of 64 bits, and read_access at sf, -40 C, 1.45 V gave
-5.336 ns. The other macro crossings were not run again. Under mismatch, 10
-samples of function_short in low-voltage mode at ss_cold, 1.45 V, read every
-bit right, both before and after the fixes of note 12.
+mismatch`) run outside CI. Both were run on commit 3d8cac5, which has the
+circuits and layout of the sign-off run, and their results are in
+doc/design_notes.rst, note 23. Every row was met at every crossing (ss at
+85 C, ff at -40 C and 1.89 V, sf at -40 C, fs at 85 C, and ff at 85 C and
+1.55 V in low-voltage mode), with the cell and sense amplifier benches on
+20 Monte Carlo samples, and function_short read every bit at each. Under
+mismatch, 20 fixed-seed samples of function_short in low-voltage mode at
+sf_hot, -40 C, 1.45 V, where the split at the sense nodes is smallest in
+that mode, read every bit right.
 
-### 2.5 Review cases and their cover
+### 2.7 Review cases and their cover
 
 Each case of the design review (doc/design_review.rst, with the failing
 case and fix of each) is covered by the runs below.
@@ -248,8 +253,8 @@ case and fix of each) is covered by the runs below.
 | R4 shared lines loaded as in the macro | read_access runs the whole macro |
 | R5 skewed corners named by the kit's letters | Monte Carlo rows at all five corners, `make crossings` (doc/design_notes.rst, note 13) |
 | R6 controller timed at eight library corners | controller_flow (setup, hold, routing) |
-| R7, R8 sign-off time and memory | run folders' times and peak memory of each bench (2.3) |
-| R9 supply current | supply_current, missed, on signoff/pending |
+| R7, R8 sign-off time and memory | run folders' times and peak memory of each bench (2.5) |
+| R9 supply current | supply_current (met), supply_current_target (0.24 mA, missed, on signoff/pending), the supply split (2.4) |
 | R10 split taken at the sense amplifier's inputs | tests/test_measure_access.py |
 | R11 slice schematic without ideal capacitors | lvs of signoff/column_slice.toml |
 | R12 counted reads in the drawn leg | read_access (measure/sequence.py) |
@@ -259,8 +264,18 @@ case and fix of each) is covered by the runs below.
 | C1 replica behind the routed clock tree and port buffers | decode_margin rows on the routed controller, note 18 |
 | C2 reset during a read | reset_in_read_fast and reset_in_read_low (function_short), controller testbench |
 | C3 dout held through writes | dout_hold_fast and dout_hold_low (function_short, function_full), controller testbench |
-| R21 sign-off within 200 core-minutes and 30 minutes | `.ci/run` of commit 4faeb32: 183.2 core-minutes, 28.8 minutes on 8 cores (2.3, doc/design_notes.rst, note 20) |
+| R21 sign-off within 200 core-minutes and 30 minutes | `.ci/run` of commit 4faeb32: 183.2 core-minutes, 28.8 minutes on 8 cores (2.5, doc/design_notes.rst, note 20) |
 | R27 leakage figure and its netlist | standby_leakage on the schematic columns, named so here and in the datasheet (note 20) |
+| R16 sense amplifier late, wordline open to the falling edge | bitline_split_low and bitline_split_fast (read_access, every corner, both temperatures), the swing at wordline close (2.3), supply_current |
+| R17 slow sae lets the latch drain the data lines | sense_edge_low (read_access), sae_rise_ns and data_line_dip_mv at every point (2.3) |
+| R18 heavy sense nodes | extraction of the slice (2.1), systematic_offset (slice_offset, column_slice configuration) |
+| R19 data lines not equalised | data_line_imbalance_fast and data_line_imbalance_low (read_access), data_line_offset_mv (2.3) |
+| R20 replica charging a full select load | decode_margin rows (read_access), the replica's charge in the supply split (2.4) |
+| R22 split passed by the mux PFET alone | read_access's splits at the bitlines, data lines and sense nodes (2.3) |
+| R23 weakest corner hot | bitline_split rows at -40 and 85 C, crossings (2.6, note 23) |
+| R24 swing while the wordline closes | read_access's swing at wordline close, the supply split (2.3, 2.4) |
+| R25 scaled replica ahead of the select line | decode_margin rows and decode_share_low, margins of each select direction (2.3) |
+| R26 tail conducting before the isolation is off | isolation_overlap_ns at every point (2.3), at ff_hot 1.89 V (note 23) |
 
 ## 3 Tools and set-up
 
