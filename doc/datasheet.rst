@@ -196,88 +196,91 @@ The figures in this datasheet come from the runs below.
 ==========  ==================================================================
 Run         Contents
 ==========  ==================================================================
-sign-off    ``.ci/run`` on a clean clone of commit 4faeb32, 2026-12-26, with
+sign-off    ``.ci/run`` on a clean clone of commit b0333d6, 2026-12-26, with
             ``signoff run signoff/bilevel_store.toml`` (SIGNOFF OPEN, only
-            supply_current failing, which is on signoff/pending) and
+            supply_current_target failing, which is on signoff/pending) and
             ``signoff run signoff/column_slice.toml`` (SIGNOFF PASS)
-plots       ``make plots``, build/plots, after the sign-off run of commit
-            82bd3ef, with access against corner taken from that run's
-            spec/values.csv. The design has not changed since, and the
-            figures of the two runs differ as doc/design_notes.rst, note 20
-            gives
-crossings   ``make crossings``, build/crossings (section 10)
-mismatch    ``make mismatch``, build/mismatch (section 10)
+plots       ``make plots`` on commit b0333d6's tree, build/plots, with access
+            against corner taken from the sign-off run's spec/values.csv;
+            each plot's footer names its run
+crossings   ``make crossings`` on commit 3d8cac5, build/crossings (section 10)
+mismatch    ``make mismatch`` on commit 3d8cac5, build/mismatch (section 10)
 ==========  ==================================================================
 
 Each figure names its source. Schematic means the block's SPICE netlist
-simulated alone.
-Extracted slice means the whole macro with the drawn slice extracted and the
-routed controller, as described in section 2. Model means the real-number
-model of section 11.
+simulated alone. Extracted slice means the whole macro with the drawn slice
+extracted and the routed controller, as described in section 2. Model means
+the real-number model of section 11.
 
 The measured parameters are given below over the sign-off's five corners:
 tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ff_hot (1.89 V, 85 C), sf_hot
-(1.71 V, 85 C) and fs_cold (1.71 V, -40 C). Access, split and decode
-margin are measured at the supply given with them, at -40 and 85 C, and so
-is the wl_en rise. The precharge wait is measured at each corner's own
-supply and temperature in fast mode, and at 1.45 V in low-voltage mode, and
-the standby leakage at each corner's own supply and temperature. Typ is tt,
-given at -40 C and 85 C for access, split, decode margin and the wl_en rise,
-and at 1.45 V and 1.89 V for the sense offset. Extracted wire means the
-timing chain alone (chain_timing) with the drawn slice's extracted wire on
-its lines.
+(1.71 V, 85 C) and fs_cold (1.71 V, -40 C). The read_access figures are
+measured at the supply given with them, at -40 and 85 C, and so are the
+wl_en figures. The precharge wait is measured at each corner's own supply
+and temperature in fast mode, and at 1.45 V in low-voltage mode, and the
+standby leakage at each corner's own supply and temperature. Typ is tt,
+given at -40 C and 85 C where two values are shown. Extracted wire means
+the timing chain alone (chain_timing) with the drawn slice's extracted wire
+on its lines. The README (section 2.3) gives every point of read_access.
 
-=====================================  ======  ===============  ======  ====  ===============================  ===============
-Parameter                              Min     Typ              Max     Unit  Where (min / max)                Source
-=====================================  ======  ===============  ======  ====  ===============================  ===============
-Read access, fast mode, 1.71 V         2.132   2.542 / 2.521    3.113   ns    ff_hot -40 C / ss_cold -40 C     extracted slice
-Read access, low-voltage, 1.45 V       3.586   4.973 / 4.344    6.358   ns    ff_hot 85 C / ss_cold -40 C      extracted slice
-Split at sae, fast mode, 1.71 V        325.5   469.2 / 379.4    834.6   mV    fs_cold 85 C / sf_hot -40 C      extracted slice
-Split at sae, low-voltage, 1.45 V      994.0   1286.6 / 1152.7  1296.5  mV    fs_cold 85 C / sf_hot -40 C      extracted slice
-Decode margin, fast mode, 1.71 V       0.258   0.317 / 0.330    0.395   ns    ff_hot -40 C / ss_cold 85 C      extracted slice
-Decode margin, fast mode, share        29.9    30.4 / 31.5      32.1    %     ff_hot -40 C / sf_hot 85 C       extracted slice
-Decode margin, low-voltage, 1.45 V     0.364   0.483 / 0.446    0.642   ns    ff_hot 85 C / ss_cold -40 C      extracted slice
-Decode margin, low-voltage, share      29.3    30.1 / 31.3      32.5    %     sf_hot -40 C / fs_cold 85 C      extracted slice
-Precharge wait, fast mode              0.157   0.200            0.280   ns    ff_hot / ss_cold                 extracted slice
-Precharge wait, low-voltage, 1.45 V    0.239   0.281            0.366   ns    ff_hot / ss_cold                 extracted slice
-Supply current, 100 MHz, 1.8 V                 0.340                    mA    tt, 27 C                         extracted slice
-Standby leakage, array                 0.0028  0.0034           0.029   uA    fs_cold / ff_hot                 schematic
-wl_en rise, 10 to 90%, 1.71 V          0.140   0.157 / 0.156    0.178   ns    ff_hot -40 C / sf_hot -40 C      extracted wire
-wl_en rise, 10 to 90%, 1.45 V          0.180   0.233 / 0.199    0.286   ns    ff_hot 85 C / sf_hot -40 C       extracted wire
-Sense offset sigma, 1.45 / 1.89 V      5.35    5.82 / 5.55      5.83    mV    ff_hot 1.89 V / fs_cold 1.45 V   schematic
-Read SNM mean, 1.45 V                  285.4   332.3            356.2   mV    sf_hot / fs_cold                 schematic
-Read SNM sigma, 1.45 V                 12.4    12.5             13.3    mV    sf_hot / fs_cold                 schematic
-Read SNM sigma, budget, 1.45 V         12.0    12.3             13.3    mV    sf_hot / fs_cold                 schematic
-Write trip mean, 1.45 V                430.8   523.9            615.5   mV    fs_cold / sf_hot                 schematic
-Write trip sigma, 1.45 V               26.3    26.8             26.9    mV    sf_hot / ss_cold                 schematic
-=====================================  ======  ===============  ======  ====  ===============================  ===============
+=======================================  ======  ===============  ======  ====  ===============================  ===============
+Parameter                                Min     Typ              Max     Unit  Where (min / max)                Source
+=======================================  ======  ===============  ======  ====  ===============================  ===============
+Read access, fast mode, 1.71 V           1.977   2.352 / 2.366    2.883   ns    ff_hot -40 C / ss_cold 85 C      extracted slice
+Read access, low-voltage, 1.45 V         2.810   3.837 / 3.428    5.027   ns    ff_hot 85 C / ss_cold -40 C      extracted slice
+Split at the sense nodes, 1.71 V         212.7   241.4 / 223.7    243.0   mV    fs_cold 85 C / ff_hot -40 C      extracted slice
+Split at the sense nodes, 1.45 V         235.8   265.6 / 310.5    319.0   mV    sf_hot -40 C / ss_cold 85 C      extracted slice
+Bitline swing, selected, 1.71 V          320     483 / 374        623     mV    fs_cold 85 C / sf_hot -40 C      extracted slice
+Bitline swing, half-selected, 1.71 V     688     910 / 773        1049    mV    fs_cold 85 C / sf_hot -40 C      extracted slice
+Isolation edge, 10 to 90%, 1.45 V        0.063   0.078 / 0.072    0.099   ns    ff_hot 85 C / ss_cold -40 C      extracted slice
+Tail after isolation, 1.71 V             27      34 / 35          52      ps    ff_hot 85 C / ss_cold 85 C       extracted slice
+Data lines apart at the edge             0.02    0.02 / 0.17      0.25    mV    tt -40 C / ss_cold 85 C          extracted slice
+Data lines apart as the wordline opens   0.8     1.5 / 1.3        1.7     mV    fs_cold 85 C / sf_hot -40 C      extracted slice
+Decode margin, fast mode, 1.71 V         0.316   0.369 / 0.380    0.455   ns    ff_hot -40 C / ss_cold 85 C      extracted slice
+Decode margin, low-voltage, 1.45 V       0.440   0.596 / 0.530    0.785   ns    ff_hot 85 C / ss_cold -40 C      extracted slice
+Decode margin share, every point         34.3    34.8 / 36.0      37.6    %     ss_cold -40 C / fs_cold -40 C    extracted slice
+Write margin, fast mode, 1.71 V          0.193   0.246 / 0.302    0.471   ns    ff_hot -40 C / sf_hot 85 C       extracted slice
+Write margin, low-voltage, 1.45 V        0.242   0.360 / 0.335    0.552   ns    sf_hot -40 C / ss_cold -40 C     extracted slice
+Precharge wait, fast mode                3.224   3.647            3.835   ns    ss_cold / ff_hot                 extracted slice
+Precharge wait, low-voltage, 1.45 V      7.137   7.749            8.242   ns    ss_cold / ff_hot                 extracted slice
+Supply current, 100 MHz, 1.8 V                   0.297                    mA    tt, 27 C                         extracted slice
+Standby leakage, array                   0.0025                   0.027   uA    fs_cold / ff_hot                 schematic
+wl_en rise, 10 to 90%, 1.71 V            0.150   0.168 / 0.174    0.193   ns    ff_hot -40 C / ss_cold 85 C      extracted wire
+wl_en rise, 10 to 90%, 1.45 V            0.200   0.249 / 0.222    0.297   ns    ff_hot 85 C / sf_hot -40 C       extracted wire
+Read wordline enable, 1.71 V             0.222   0.253 / 0.268    0.310   ns    ff_hot -40 C / ss_cold 85 C      extracted wire
+Read wordline enable, 1.45 V             0.449   0.573 / 0.547    0.745   ns    ff_hot 85 C / ss_cold -40 C      extracted wire
+Write wordline enable, 1.71 V            0.664   0.772 / 0.818    0.954   ns    ff_hot -40 C / ss_cold 85 C      extracted wire
+Sense offset sigma, 1.45 / 1.89 V        5.88                     6.20    mV    ten points / fs_cold 1.89 V      schematic
+Systematic offset, drawn, 1.45 V         0.57    1.27 / 1.05      1.29    mV    fs_cold -40 C / ff_hot -40 C     extracted slice
+Read SNM mean, 1.45 V                    285.4   332.3            356.2   mV    sf_hot / fs_cold                 schematic
+Read SNM sigma, 1.45 V                   12.4    12.5             13.3    mV    sf_hot / fs_cold                 schematic
+Write trip mean, 1.45 V                  430.8   523.9            615.5   mV    fs_cold / sf_hot                 schematic
+Write trip sigma, 1.45 V                 26.3    26.8             26.9    mV    sf_hot / ss_cold                 schematic
+=======================================  ======  ===============  ======  ====  ===============================  ===============
 
 Read access runs from clk at vdd/2 to the last dout bit settled within 10%
-of its rail, the worse of both directions. The split is taken on the data
-lines at sae crossing vdd/2. The decode margin runs from the last predecoder
-or select line settled within 10% of its rail to wl_en crossing vdd/2, and
-its share is that margin in percent of the replica's delay from clk. The
-precharge wait is the least time from wl_en falling to pre_n falling over
-every access of function_short. read_access prints the same figure for its
-own accesses, from 0.174 to 0.368 ns. The supply current is the mean current
-of vdd over alternating writes and reads at 100 MHz, with the controller on
-vdd_logic excluded. The standby leakage is the current of the array's
-sixteen schematic columns with every row closed and precharge on. The drawn
-slice has one supply for its column, write driver and sense amplifier, so
-its extraction cannot give the array's current alone. Monte Carlo figures
-use 200 samples (100 for the sense offset) with the sign-off's fixed seeds.
-
-With the routed controller ahead of the replica, read access at ss_cold,
--40 C grew from 2.836 to 3.113 ns in fast mode and from 5.944 to 6.354 ns
-in low-voltage mode against the sign-off run of 2026-12-25, and the least
-decode margin rose from 0.215 to 0.264 ns and from 0.300 to 0.364 ns
-(doc/design_notes.rst, note 18).
+of its rail, the worse of both directions. The split is taken at the sense
+nodes when iso reaches 90% of vdd, and the swing of the selected and
+half-selected bitlines when the wordline falls through 10%. The decode
+margin runs from the last predecoder or select line settled within 10% of
+its rail to wl_en crossing vdd/2, and its share is that margin in percent of
+the replica's delay from clk. The write margin runs from the last cell that
+a write flips settling within 10% of its rail to its wordline falling
+through vdd/2. The wordline enables run from wl_en rising to wl_en falling
+through vdd/2. The precharge wait is the least time from wl_en falling to
+pre_n falling over every access of function_short. The supply current is
+the mean current of vdd over alternating writes and reads at 100 MHz, with
+the controller on vdd_logic excluded. The standby leakage is the current of
+the array's sixteen schematic columns with every row closed and precharge
+on. Monte Carlo figures use 200 samples (100 for the sense offset) with the
+sign-off's fixed seeds.
 
 .. image:: plots/access_corners.png
    :width: 90%
 
 *Read access against temperature at each corner, extracted slice with the
-routed controller, from the sign-off run's spec/values.csv (make plots).*
+routed controller, from the sign-off run's spec/values.csv (make plots; the
+footer names the run).*
 
 7 Specification
 ---------------
@@ -297,39 +300,48 @@ write_trip_mean                    at least 100 mV  430.8 mV            fs_cold 
 write_trip_sigma                   at most 337 mV   26.9 mV             ss_cold                   schematic
 write trip mean - 4 sigma (goal)   at least 100 mV  323.1 mV            worst mean and sigma      schematic
 read_snm_budget_sigma (stretch)    reported         12.0 to 13.3 mV     all corners               schematic
-read_access_fast                   at most 4 ns     3.113 ns            ss_cold, -40 C, 1.71 V    extracted slice
-read_access_low                    at most 9 ns     6.358 ns            ss_cold, -40 C, 1.45 V    extracted slice
-bitline_split_low                  at least 90 mV   994.0 mV            fs_cold, 85 C, 1.45 V     extracted slice
-sense_offset_sigma                 at most 15 mV    5.83 mV             fs_cold, 1.45 V           schematic
-supply_current                     at most 0.3 mA   0.340 mA, missed    tt, 1.8 V                 extracted slice
-standby_leakage (stretch)          at most 1 uA     0.029 uA            ff_hot, 1.89 V            schematic
+read_access_fast                   at most 4 ns     2.883 ns            ss_cold, 85 C, 1.71 V     extracted slice
+read_access_low                    at most 9 ns     5.027 ns            ss_cold, -40 C, 1.45 V    extracted slice
+bitline_split_low                  at least 90 mV   235.8 mV            sf_hot, -40 C, 1.45 V     extracted slice
+sense_offset_sigma                 at most 15 mV    6.20 mV             fs_cold, 1.89 V           schematic
+supply_current                     at most 0.3 mA   0.297 mA            tt, 1.8 V                 extracted slice
+standby_leakage (stretch)          at most 1 uA     0.027 uA            ff_hot, 1.89 V            schematic
 function_typical_fast              512 bits         512 bits            tt, 1.8 V                 extracted slice
 function_typical_low               512 bits         512 bits            tt, 1.5 V                 extracted slice
 function_corners_fast              64 bits          64 bits             every corner              extracted slice
 function_corners_low               64 bits          64 bits             every corner, 1.45 V      extracted slice
-model_access_fast                  at most 15%      1.28%               fs_cold, -40 C, 1.71 V    model
-model_access_low                   at most 15%      2.43%               ss_cold, -40 C, 1.45 V    model
+model_access_fast                  at most 15%      2.79%               ss_cold, -40 C, 1.71 V    model
+model_access_low                   at most 15%      3.81%               ss_cold, -40 C, 1.45 V    model
 controller_bench_failures          at most 0        0                   both modes                RTL and model
 controller_bench_reads             at least 64      984                 both modes                RTL and model
 controller_reset                   at most 0        0                   both modes                RTL and model
 controller_route                   at most 0        0                                             routed controller
 controller_setup_slack             at least 0 ns    1.273 ns            ss_n40C_1v60              routed controller
 controller_hold_slack              at least 0 ns    0.113 ns            ff_n40C_1v95              routed controller
-decode_margin_fast                 at least 0.1 ns  0.258 ns            ff_hot, -40 C, 1.71 V     extracted slice
-decode_margin_low                  at least 0.1 ns  0.364 ns            ff_hot, 85 C, 1.45 V      extracted slice
+supply_current_target              at most 0.24 mA  0.297 mA, missed    tt, 1.8 V                 extracted slice
+bitline_split_fast                 at least 90 mV   212.7 mV            fs_cold, 85 C, 1.71 V     extracted slice
+decode_margin_fast                 at least 0.1 ns  0.316 ns            ff_hot, -40 C, 1.71 V     extracted slice
+decode_margin_low                  at least 0.1 ns  0.440 ns            ff_hot, 85 C, 1.45 V      extracted slice
+decode_share_low                   at least 25%     35.5%               sf_hot, -40 C, 1.45 V     extracted slice
+data_line_imbalance_fast           at most 10 mV    0.25 mV             ss_cold, 85 C, 1.71 V     extracted slice
+data_line_imbalance_low            at most 10 mV    0.15 mV             ss_cold, 85 C, 1.45 V     extracted slice
+sense_edge_low                     at most 0.1 ns   0.099 ns            ss_cold, -40 C, 1.45 V    extracted slice
 reset_in_read_fast                 16 bits          16 bits             every corner              extracted slice
 reset_in_read_low                  16 bits          16 bits             every corner, 1.45 V      extracted slice
 dout_hold_fast                     40 bits          40 bits             every corner              extracted slice
 dout_hold_low                      40 bits          40 bits             every corner, 1.45 V      extracted slice
-precharge_wait_fast                at least 0 ns    0.157 ns            ff_hot, 1.89 V            extracted slice
-precharge_wait_low                 at least 0 ns    0.239 ns            ff_hot, 1.45 V            extracted slice
-standby_leakage_corners            at most 1 uA     0.029 uA            ff_hot, 1.89 V            schematic
-wl_en_edge_fast                    at most 0.25 ns  0.178 ns            sf_hot, -40 C, 1.71 V     extracted wire
-wl_en_edge_low                     at most 0.5 ns   0.286 ns            sf_hot, -40 C, 1.45 V     extracted wire
+precharge_wait_fast                at least 0 ns    3.224 ns            ss_cold, 1.71 V           extracted slice
+precharge_wait_low                 at least 0 ns    7.137 ns            ss_cold, 1.45 V           extracted slice
+standby_leakage_corners            at most 1 uA     0.027 uA            ff_hot, 1.89 V            schematic
+wl_en_edge_fast                    at most 0.25 ns  0.193 ns            ss_cold, 85 C, 1.71 V     extracted wire
+wl_en_edge_low                     at most 0.5 ns   0.297 ns            sf_hot, -40 C, 1.45 V     extracted wire
+wl_en_full_swing_fast              at least 90%     96.0%               sf_hot, -40 C, 1.71 V     extracted wire
+wl_en_full_swing_low               at least 90%     100.6%              ff_hot, 85 C, 1.45 V      extracted wire
 slice_read                         4 bits           4 bits              every corner, 1.45 V      layout
-slice_area (stretch)               reported         895.5 um2                                     layout
+systematic_offset                  at most 2 mV     1.29 mV             ff_hot, -40 C, 1.45 V     layout
+slice_area (stretch)               reported         775.6 um2                                     layout
 slice DRC                          no error         no error                                      layout
-slice LVS                          match            match, 129 devices                            layout
+slice LVS                          match            match, 140 devices                            layout
 =================================  ===============  ==================  ========================  ===============
 
 Each goal is the worst mean minus k times the worst sigma over the corners.
@@ -343,11 +355,12 @@ sign-off run. Every fault is a patch in tests/faults/, applied to a copy.
 =======================  ==========================  ============================================
 Fault                    Caught by                   Figure with the fault
 =======================  ==========================  ============================================
-circuit_pullup_body      standby_leakage_corners     22,356 to 82,384 uA at the five corners
-circuit_wl_en_driver     wl_en_edge_fast             1.159 to 2.010 ns at the ten points
+circuit_pullup_body      standby_leakage_corners     22,361 to 82,384 uA at the five corners
+circuit_wl_en_driver     wl_en_full_swing_fast       wl_en peaks of 56.8 to 68.2% at the ten
+                                                     points
 logic_sense_on_write     controller_bench_failures   7075 failures
-layout_dropped_contact   lvs of the slice            88 nets in the layout against 72 in the
-                                                     schematic (column_slice faults check PASS)
+layout_dropped_contact   lvs of the slice            the bitcells' q and qb unmatched
+                                                     (column_slice faults check PASS)
 =======================  ==========================  ============================================
 
 circuit_pullup_body ties the body of the cell's pull-up PFET to its storage
@@ -358,16 +371,10 @@ and 21 mV mean over 200 samples at sf_hot, 85 C, 1.45 V, below the 30 mV of
 read_snm_mean).
 
 circuit_wl_en_driver draws the PFET of the timing chain's wl_en driver at
-0.42 um in place of 4.0 um. The sign-off reruns wl_en_edge_fast, the
-chain_timing bench at ten points, where wl_en rises in 1.159 to 2.010 ns
-against 0.140 to 0.178 ns without the fault. The timing chain is one of the
-blocks that the model bench fits. The model bench was run once on a patched
-copy at ss_cold, -40 C, 1.71 V in fast mode (``signoff sim`` of bench model,
-build/model_work/fault_copy/build/model_fault_ss_fast): the fitted
-launch-to-wl_en delay moved from 0.686 to 1.588 ns, wl_en to wordline from
-0.269 to 0.389 ns and wl_en to sae from 0.701 to 0.899 ns, and the model's
-access from 3.135 to 4.251 ns against the transistors' 4.190 ns in
-read_access (error 1.45%).
+0.42 um in place of 4.0 um. wl_en rises so slowly that the chain, which ends
+it once the line has passed the end gate's threshold, ends it at 57 to 68%
+of vdd, against 96 to 100% without the fault, and the 10 to 90% edge of
+wl_en_edge_fast is not printed.
 
 8 Read stability
 ----------------
@@ -467,41 +474,32 @@ project row of the slice's configuration (slice_offset, section 7).
 -------------------------
 
 Each block's shortest bench was run once at the crossings that the corner
-table leaves out (``make crossings``, build/crossings): ss at 85 C, ff at
--40 C and 1.89 V, sf at -40 C, fs at 85 C, and ff at 85 C and 1.55 V in
-low-voltage mode. The cell and sense amplifier benches (schematic) and the
-slice bench (extracted) met every row there, with 20 Monte Carlo samples.
-The results are summarised below.
+table leaves out (``make crossings`` on commit 3d8cac5, build/crossings): ss
+at 85 C, ff at -40 C and 1.89 V, sf at -40 C, fs at 85 C, and ff at 85 C and
+1.55 V in low-voltage mode. Every row was met at every crossing. The results
+are summarised below, and doc/design_notes.rst (note 23) gives the macro's
+figures at each.
 
-=======================  ==================  ==================  =================
-Bench                    Worst figure        Crossing            Row limit
-=======================  ==================  ==================  =================
-Read SNM mean            280.09 mV           sf, -40 C, 1.45 V   at least 30 mV
-Write trip mean          421.07 mV           fs, 85 C, 1.45 V    at least 100 mV
-Sense offset sigma       5.75 mV             sf, -40 C           at most 15 mV
-slice_read               4 of 4 bits         every crossing      4 bits
-=======================  ==================  ==================  =================
+=========================  ==================  ======================  =================
+Bench                      Worst figure        Crossing                Row limit
+=========================  ==================  ======================  =================
+Read SNM mean, 20 samples  280.1 mV            sf, -40 C, 1.45 V       at least 30 mV
+Write trip mean            421.1 mV            fs, 85 C, 1.45 V        at least 100 mV
+Sense offset sigma         6.11 mV             sf, -40 C               at most 15 mV
+slice_read                 4 of 4 bits         every crossing          4 bits
+Read access, fast mode     2.883 ns            ss, 85 C, 1.71 V        at most 4 ns
+Read access, low-voltage   4.342 ns            ss, 85 C, 1.45 V        at most 9 ns
+Split at the sense nodes   212.7 mV            fs, 85 C, 1.71 V        at least 90 mV
+Write margin               0.154 ns            ff, -40 C, 1.89 V       (printed)
+function_short             64 of 64 bits       every crossing          64 bits
+=========================  ==================  ======================  =================
 
-The macro benches (read_access and function_short, nominal, slice extracted)
-lost reads in fast mode at -40 C (ff at 1.89 V read 60 of 64 bits, sf 56),
-and read_access found no rising dout at sf, -40 C, 1.45 V, the faults of
-note 12. After its fixes function_short read 64 of 64 bits at both, and
-read_access at sf, -40 C, 1.45 V gave an access of 5.336 ns. The other
-macro crossings were met and not run again. The macro crossings were run
-before the controller decided the phases. On the routed controller
-function_short was run again at ff, -40 C, 1.89 V and sf, -40 C, 1.71 V in
-fast mode (build/x7) and read 64 of 64 bits, 16 reset bits and 40 hold bits
-at both. The other macro crossings have not been run on the routed
-controller.
-
-Under mismatch (``make mismatch``, build/mismatch), function_short in
-low-voltage mode at ss_cold, -40 C, 1.45 V read 64 of 64 bits, 16 of 16
-reset bits and 40 of 40 hold bits on each of 10 fixed-seed samples, before
-and after the fixes of note 12. The time from clk to dout0 at vdd/2 in the
-first read of word 1 ran from 5.806 to 6.099 ns against 5.807 ns nominal.
-signoff left the stretch row of that run unmeasured, because equal counts
-cannot show that mismatch acted. This run also predates the routed
-controller.
+Under mismatch (``make mismatch`` on commit 3d8cac5, build/mismatch),
+function_short in low-voltage mode at sf_hot, -40 C, 1.45 V, where the split
+at the sense nodes is smallest in that mode, read 64 of 64 bits, 16 of 16
+reset bits and 40 of 40 hold bits on each of 20 fixed-seed samples. The
+precharge wait ran from 7.256 to 7.693 ns over the samples against 7.519 ns
+nominal, so the draws did act on the macro.
 
 11 Controller and model
 -----------------------
@@ -606,53 +604,57 @@ and compares the access with a read of the whole macro at the same corner
 read alone (model/blocks/macro.sp, one reset cycle, writes of words 1 and
 31, reads of 31 and 1), with read_access's harness, loads and steps. The
 falling read was the slower direction at every point of read_access in the
-sign-off run, and at every point where both benches run at the same supply
-and temperature the two transistor figures agree within 0.1%. Fast-mode runs use the corner's
+sign-off run. read_access now reads 0x55 and 0xAA, so half its bits rise
+while the others fall, and where both benches run at the same supply and
+temperature the model's transistor read is 1.1 to 3.1% quicker than
+read_access's falling bits (ss_cold, -40 C, 1.45 V: 4.871 against
+5.027 ns). Fast-mode runs use the corner's
 own supply and low-voltage runs 1.45 V, both at the corner's temperature.
-The fitted parameters of the sign-off run are given below (times in ns, the
-read current in uA and the bitline capacitance in fF).
+The fitted parameters of the sign-off run are given below (times in ns,
+the read current in uA and the bitline capacitance in fF; K is K_SENSE,
+WL on and off are T_WORDLINE and T_WORDLINE_OFF).
 
-=======  ====  ======  =====  =======  ========  ======  =======  =====  =====  =====  =====  =====
-Corner   Mode  LAUNCH  PHASE  REPLICA  WORDLINE  I_READ  C_BITL.  SENSE  SENSE  RISE   FALL   TAU
-                                                                  fast   low
-=======  ====  ======  =====  =======  ========  ======  =======  =====  =====  =====  =====  =====
-tt       fast  0.605   0.358  0.531    0.204     127.4   67.7     0.523  1.112  0.591  0.728  0.060
-tt       low   0.988   0.551  0.820    0.320     73.8    68.1     0.798  1.816  1.036  1.235  0.096
-ss_cold  fast  0.858   0.485  0.686    0.269     108.2   68.3     0.701  1.420  0.905  1.113  0.181
-ss_cold  low   1.504   0.799  1.086    0.439     67.5    68.7     1.118  2.410  1.377  1.671  0.077
-ff_hot   fast  0.484   0.290  0.441    0.167     151.1   67.3     0.424  0.923  0.457  0.562  0.040
-ff_hot   low   0.745   0.431  0.670    0.262     82.5    67.8     0.631  1.468  0.917  1.073  0.158
-sf_hot   fast  0.647   0.371  0.586    0.226     115.5   67.2     0.584  1.284  0.665  0.805  0.068
-sf_hot   low   0.930   0.511  0.799    0.319     79.0    67.4     0.790  1.818  1.059  1.238  0.130
-fs_cold  fast  0.659   0.399  0.563    0.217     113.8   68.4     0.552  1.146  0.662  0.825  0.082
-fs_cold  low   1.012   0.614  0.837    0.335     69.4    68.8     0.819  1.796  1.056  1.270  0.087
-=======  ====  ======  =====  =======  ========  ======  =======  =====  =====  =====  =====  =====
+=======  ====  ======  =====  =======  =====  =====  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====
+Corner   Mode  LAUNCH  PHASE  REPLICA  WL on  off    I_READ  C_BL.  K      SENSE  SENSE  SAE    WRITE  RISE   FALL   TAU
+                                                                                fast   low
+=======  ====  ======  =====  =======  =====  =====  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====
+tt       fast  0.613   0.362  0.571    0.205  0.234  127.4   64.0   0.828  0.239  0.363  0.200  0.551  0.494  0.529  0.018
+tt       low   0.997   0.558  0.901    0.325  0.355  73.8    64.5   0.462  0.366  0.558  0.323  0.914  0.777  0.830  0.032
+ss_cold  fast  0.868   0.491  0.750    0.269  0.319  108.2   64.7   0.665  0.298  0.476  0.274  0.686  0.645  0.694  0.021
+ss_cold  low   1.521   0.812  1.226    0.435  0.488  67.5    65.1   0.159  0.465  0.745  0.457  1.172  1.030  1.103  0.012
+ff_hot   fast  0.491   0.294  0.466    0.166  0.189  151.1   63.6   0.855  0.205  0.294  0.158  0.466  0.406  0.432  0.017
+ff_hot   low   0.756   0.437  0.724    0.267  0.280  82.5    64.0   0.710  0.312  0.450  0.243  0.758  0.627  0.670  0.037
+sf_hot   fast  0.656   0.376  0.631    0.227  0.259  115.5   63.7   0.802  0.262  0.394  0.231  0.628  0.550  0.578  0.024
+sf_hot   low   0.942   0.519  0.882    0.324  0.352  79.0    64.0   0.452  0.357  0.535  0.322  0.907  0.761  0.798  0.032
+fs_cold  fast  0.666   0.404  0.611    0.219  0.250  113.8   64.5   0.828  0.252  0.391  0.214  0.575  0.525  0.573  0.019
+fs_cold  low   1.021   0.621  0.928    0.326  0.371  69.4    64.9   0.418  0.367  0.576  0.333  0.909  0.792  0.862  0.034
+=======  ====  ======  =====  =======  =====  =====  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====
 
-The resolution law leaves a residual of 2.6 to 32.3 ps over its fitted
+The resolution law leaves a residual of 0.7 to 5.9 ps over its fitted
 points. The model's access is compared with the transistors' below.
 
 =======  ====  ============  =================  =========  ==========  ===============
 Corner   Mode  Model (ns)    Transistors (ns)   Error (%)  Model       Transistor
                                                            split (mV)  split (mV)
 =======  ====  ============  =================  =========  ==========  ===============
-tt       fast  2.320         2.295              1.08       601         459
-tt       low   4.669         4.560              2.40       1450        1238
-ss_cold  fast  3.135         3.112              0.72       684         429
-ss_cold  low   6.518         6.363              2.43       1450        1297
-ff_hot   fast  1.868         1.859              0.48       577         463
-ff_hot   low   3.642         3.586              1.56       1450        1172
-sf_hot   fast  2.545         2.518              1.07       616         474
-sf_hot   low   4.528         4.444              1.90       1450        1243
-fs_cold  fast  2.515         2.483              1.28       558         424
-fs_cold  low   4.742         4.658              1.81       1450        1238
+tt       fast  2.140         2.103              1.74       386         250
+tt       low   3.596         3.490              3.04       294         305
+ss_cold  fast  2.873         2.795              2.79       337         243
+ss_cold  low   5.057         4.871              3.81       126         263
+ff_hot   fast  1.740         1.720              1.16       400         250
+ff_hot   low   2.819         2.757              2.27       390         307
+sf_hot   fast  2.342         2.317              1.09       387         244
+sf_hot   low   3.466         3.361              3.14       297         302
+fs_cold  fast  2.305         2.260              2.00       361         236
+fs_cold  low   3.711         3.621              2.48       261         304
 =======  ====  ============  =================  =========  ==========  ===============
 
-The model reads within 2.5% of the transistors in every run, against the
-limit of 15%, and is slower in each. Most of the error is the launch's two
-paths, since the toggle register rises and falls on alternate cycles and the
-model takes the slower (doc/design_notes.rst, note 19). The model's split at
-sae is larger than the macro's in every run and stops at vdd in low-voltage
-mode.
+The model reads within 3.8% of the transistors in every run, against the
+limit of 15%, and is slower in each. Its split at the sense nodes is a
+straight-line fit of the column deck's reads against the wordline's open
+time, and it misses the macro's by up to 55% (126 against 263 mV at
+ss_cold, 1.45 V, where the sense nodes lag the bitline most), while the
+access stays close because the resolution law's TAU is 12 to 37 ps.
 
 12 What is not met
 ------------------
@@ -660,10 +662,13 @@ mode.
 Every row of the specification is met. One project row stays open on
 signoff/pending.
 
-- Supply current target. The macro draws SUPPLY_MA mA at tt, 1.8 V, 100 MHz
+- Supply current target. The macro draws 0.297 mA at tt, 1.8 V, 100 MHz
   (sign-off, extracted slice, routed controller), within the
   specification's 0.3 mA but above the target of 0.24 mA that leaves 20%
   margin, missed after three recorded attempts (doc/design_notes.rst, note
   22). Most of the rest is the full swing of the written data line and
   bitline, the line drivers, the local sense buffers and the replica's
   full-size first stages.
+- Sign-off budget. The sign-off run took 43.4 minutes on 8 cores and 247.9
+  core-minutes, against 30 minutes and 200 core-minutes (README, section
+  2.5). function_full's low-voltage run, 1453 s, sets the wall time.

@@ -1032,3 +1032,23 @@ fixed-seed mismatch samples (build/mismatch, commit 3d8cac5). Every sample
 read 64 of 64 bits, 16 reset bits and 40 hold bits. The precharge wait ran
 from 7.256 to 7.693 ns over the samples (sigma 0.1 ns) against 7.519 ns
 nominal, so the draws did act on the macro.
+
+24 Sign-off time over its budget again
+--------------------------------------
+
+The sign-off run of commit b0333d6 (``.ci/run`` on a clean clone,
+2026-12-26) took 43.4 minutes on 8 cores and 247.9 core-minutes against the
+budget of 30 minutes and 200 core-minutes that note 20 had met with 28.8
+minutes and 183.2. function_full's low-voltage run took 1453 s against
+973 s and ends the run, read_access took 61.9 core-minutes against 51.8,
+the model 36.3 against 22.5 and function_short 36.2 against 32.0. The
+chain-ended read adds short pulses and sharp local edges in every access,
+which the solver follows with more points, and read_access writes its
+per-slice nodes. The pull-up fault's standby runs took up to 132 s against
+24 s. The run before it (commit f1127f1) failed on three items that this
+commit mends: 8 of 200 sense_offset samples at ss_cold, 1.45 V left trials
+near their flip unresolved within a 1.4 ns sae pulse, the model's fit
+stopped at ss_cold, 1.45 V on a sense-share floor of 0.2 (0.159 there),
+and the wl_en driver fault made its row give no value, which the fault
+check does not count as caught. The budget stays open on signoff/pending;
+no run was shortened to win it back in this change.

@@ -70,7 +70,7 @@ The views of the macro are listed below.
 ## 2 Results
 
 Every figure below comes from the sign-off run of `.ci/run` on a clean clone
-of commit 4faeb32, made on 2026-12-26 (`signoff run
+of commit b0333d6, made on 2026-12-26 (`signoff run
 signoff/bilevel_store.toml` and `signoff run signoff/column_slice.toml`,
 report.json of each), which ran each row at every corner of its limits file:
 tt, ss_cold, ff_hot, sf_hot and fs_cold, with the timing rows at both -40
@@ -83,8 +83,8 @@ its line loads, with the drawn slice's extracted wire on sae, pre_n and
 wd_en. The standby leakage runs the array's sixteen schematic columns,
 because the drawn slice has a single supply for its column, write driver and
 sense amplifier (doc/design_notes.rst, note 20). The cell, sense amplifier
-and SNM budget rows run on the schematic. Monte Carlo rows use 200 samples (100 for
-the sense amplifier) with signoff's fixed seeds.
+and SNM budget rows run on the schematic. Monte Carlo rows use 200 samples
+(100 for the sense amplifier) with signoff's fixed seeds.
 
 | Row | Limit | Worst figure | Where | Run |
 |---|---|---|---|---|
@@ -95,44 +95,51 @@ the sense amplifier) with signoff's fixed seeds.
 | Write trip, sigma, 1.45 V | at most 337 mV | 26.9 mV | ss_cold | write_trip, schematic |
 | Write trip, mean minus 4 sigma (goal) | at least 100 mV | 323.1 mV | worst mean and sigma | write_trip, schematic |
 | SNM budget, sigma of the SNM (stretch) | reported | 12.3 mV | all corners | snm_budget, schematic |
-| Read access, fast mode | at most 4 ns | 3.113 ns | ss_cold, -40 C, 1.71 V | read_access, extracted slice |
-| Read access, low-voltage mode | at most 9 ns | 6.358 ns | ss_cold, -40 C, 1.45 V | read_access, extracted slice |
-| Bitline split at sae, 1.45 V | at least 90 mV | 994.0 mV | fs_cold, 85 C | read_access, extracted slice |
-| Sense offset sigma | at most 15 mV | 5.83 mV | fs_cold, 1.45 V | sense_offset, schematic |
-| Supply current, 100 MHz, 1.8 V | at most 0.3 mA | 0.340 mA, missed | tt | supply_current, extracted slice |
-| Array standby leakage, 1.89 V, 85 C (stretch) | at most 1 uA | 0.029 uA | ff_hot | standby_leakage, schematic |
-| Array standby leakage at every corner (project row) | at most 1 uA | 0.029 uA | ff_hot | standby_leakage, schematic |
+| Read access, fast mode | at most 4 ns | 2.883 ns | ss_cold, 85 C, 1.71 V | read_access, extracted slice |
+| Read access, low-voltage mode | at most 9 ns | 5.027 ns | ss_cold, -40 C, 1.45 V | read_access, extracted slice |
+| Split at the sense nodes, 1.45 V (bitline_split_low) | at least 90 mV | 235.8 mV | sf_hot, -40 C | read_access, extracted slice |
+| Sense offset sigma | at most 15 mV | 6.20 mV | fs_cold, 1.89 V | sense_offset, schematic |
+| Supply current, 100 MHz, 1.8 V | at most 0.3 mA | 0.297 mA | tt | supply_current, extracted slice |
+| Supply current target, 20% margin (project row) | at most 0.24 mA | 0.297 mA, missed | tt | supply_current, extracted slice |
+| Array standby leakage, 1.89 V, 85 C (stretch) | at most 1 uA | 0.027 uA | ff_hot | standby_leakage, schematic |
+| Array standby leakage at every corner (project row) | at most 1 uA | 0.027 uA | ff_hot | standby_leakage, schematic |
 | Checkerboard and inverse, 32 words | 512 bits | 512 bits | tt, both modes | function_full, extracted slice |
 | Words 0, 1, 30, 31, fast mode | 64 bits | 64 bits | every corner | function_short, extracted slice |
 | Words 0, 1, 30, 31, low-voltage mode | 64 bits | 64 bits | every corner | function_short, extracted slice |
-| Model against the transistors, fast mode | at most 15% | 1.28% | fs_cold | model, extracted slice |
-| Model against the transistors, low-voltage mode | at most 15% | 2.43% | ss_cold, 1.45 V | model, extracted slice |
+| Model against the transistors, fast mode | at most 15% | 2.79% | ss_cold | model, extracted slice |
+| Model against the transistors, low-voltage mode | at most 15% | 3.81% | ss_cold, 1.45 V | model, extracted slice |
 | Controller testbench, failed checks | 0 | 0 | both modes | controller, RTL and model |
 | Controller testbench, reads checked | at least 64 | 984 | both modes | controller, RTL and model |
 | Controller reset, unknown outputs | 0 | 0 | both modes | controller, RTL |
 | Controller routing violations | 0 | 0 | | controller_flow, routed |
 | Controller setup slack, 5% derate | at least 0 ns | 1.273 ns | ss_n40C_1v60 | controller_flow, routed |
 | Controller hold slack, 5% derate | at least 0 ns | 0.113 ns | ff_n40C_1v95 | controller_flow, routed |
-| Decode margin, fast mode (project row) | at least 0.1 ns | 0.258 ns | ff_hot, -40 C | read_access, extracted slice |
-| Decode margin, low-voltage mode (project row) | at least 0.1 ns | 0.364 ns | ff_hot, 85 C | read_access, extracted slice |
+| Split at the sense nodes, 1.71 V (bitline_split_fast, project row) | at least 90 mV | 212.7 mV | fs_cold, 85 C | read_access, extracted slice |
+| Decode margin, fast mode (project row) | at least 0.1 ns | 0.316 ns | ff_hot, -40 C | read_access, extracted slice |
+| Decode margin, low-voltage mode (project row) | at least 0.1 ns | 0.440 ns | ff_hot, 85 C | read_access, extracted slice |
+| Decode margin share at sf_hot and fs_cold, -40 C, 1.45 V (project row) | at least 25% | 35.5% | sf_hot | read_access, extracted slice |
+| Data lines apart at the clock edge (project rows) | at most 10 mV | 0.25 mV fast, 0.15 mV low | ss_cold, 85 C | read_access, extracted slice |
+| Isolation edge, ss_cold and sf_hot, -40 C, 1.45 V (project row) | at most 0.1 ns | 0.099 ns | ss_cold | read_access, extracted slice |
 | Reset during a read keeps words 0 and 1 (project rows) | 16 bits | 16 bits | every corner, both modes | function_short, extracted slice |
 | dout holds through writes and idle cycles (project rows) | 40 bits | 40 bits | every corner, both modes | function_short, extracted slice |
-| Precharge waits for wl_en (project rows) | at least 0 ns | 0.157 ns fast, 0.239 ns low | ff_hot | function_short, extracted slice |
-| wl_en 10 to 90% rise, fast mode, 1.71 V (project row) | at most 0.25 ns | 0.178 ns | sf_hot, -40 C | chain_timing, extracted wire |
-| wl_en 10 to 90% rise, low-voltage mode, 1.45 V (project row) | at most 0.5 ns | 0.286 ns | sf_hot, -40 C | chain_timing, extracted wire |
+| Precharge waits for wl_en (project rows) | at least 0 ns | 3.224 ns fast, 7.137 ns low | ss_cold | function_short, extracted slice |
+| wl_en 10 to 90% rise, fast mode, 1.71 V (project row) | at most 0.25 ns | 0.193 ns | ss_cold, 85 C | chain_timing, extracted wire |
+| wl_en 10 to 90% rise, low-voltage mode, 1.45 V (project row) | at most 0.5 ns | 0.297 ns | sf_hot, -40 C | chain_timing, extracted wire |
+| wl_en peak, fast mode (project row) | at least 90% | 96.0% | sf_hot, -40 C | chain_timing, extracted wire |
+| wl_en peak, low-voltage mode (project row) | at least 90% | 100.6% | ff_hot, 85 C | chain_timing, extracted wire |
 | Slice read, rows 0 and 15, 1.45 V, -40 and 85 C | 4 bits | 4 bits | every corner | slice_read, extracted slice |
-| Slice area (stretch) | reported | 895.5 um2 | | column_slice layout |
+| Systematic offset of the drawn sense amplifier (project row) | at most 2 mV | 1.29 mV | ff_hot, -40 C, 1.45 V | slice_offset, extracted slice |
+| Slice area (stretch) | reported | 775.6 um2 | | column_slice layout |
 
-Every row is met except the supply current, 0.340 mA against 0.3 mA, which
-stays on signoff/pending, missed after three recorded attempts
-(doc/design_notes.rst, note 11). The decode margin is 29.3% of the replica
-delay or more in every run (29.7% at ss_cold and 32.3% at fs_cold, -40 C,
-1.45 V, where the plan asks 25%). All four planted faults were caught:
-circuit_pullup_body by standby_leakage_corners (22 to 82 mA at the five
-corners), circuit_wl_en_driver by wl_en_edge_fast (1.159 to 2.010 ns),
-logic_sense_on_write by controller_bench_failures, and the slice's
-layout_dropped_contact by its lvs. The datasheet (doc/datasheet.rst) gives
-the figures over corners.
+Every row of the specification is met. The supply current target of
+0.24 mA, 20% under the specification's limit, stays on signoff/pending,
+missed after three recorded attempts at 0.297 mA (doc/design_notes.rst,
+note 22). All four planted faults were caught: circuit_pullup_body by
+standby_leakage_corners (22,361 to 82,384 uA at the five corners),
+circuit_wl_en_driver by wl_en_full_swing_fast (wl_en peaks of 56.8 to
+68.2%), logic_sense_on_write by controller_bench_failures (7075 failures),
+and the slice's layout_dropped_contact by its lvs. The datasheet
+(doc/datasheet.rst) gives the figures over corners.
 
 ### 2.1 The column slice
 
@@ -179,46 +186,144 @@ with the probability of a 4-sigma tail lies 10 to 12 mV lower (tt 270.4,
 ss_cold 273.1, ff_hot 253.2, sf_hot 225.6, fs_cold 290.7 mV), close to the
 per-lobe mean minus 4 sigma.
 
+### 2.3 Sense timing at the counted reads
+
+The table below gives read_access's figures at every point of the sign-off
+run, from the post.log of each run folder, the worst over the eight bits and
+the two counted reads. The splits are taken when the isolation has closed
+(iso at 90% of vdd in each slice) at the sense nodes, the data lines and the
+bitlines of the drawn column. The swing is vdd less the lower bitline of the
+selected (drawn) and the half-selected (neighbouring) column as the wordline
+falls through 10%. The isolation edge is iso's 10 to 90% rise, and the tail
+starts (tail_en at 10%) the given time after iso reaches 90%. The dip is the
+high-side data line's fall over a tenth of the period from iso's 10%
+crossing (negative: it rose). The data lines' distance from each other and
+from vdd is taken at the clock edge and, as their offset, when the wordline
+opens. The write margin runs from the last flipped cell of words 1 and 31
+settling within 10% of its rail to its wordline falling through vdd/2.
+
+| Mode | Corner | Temp (C) | Access (ns) | Split: sense nodes / data lines / bitlines (mV) | Swing: selected / half-selected (mV) | Isolation edge (ns) | Tail after iso (ps) | Dip (mV) | Data lines at the edge / as the wordline opens (mV) | Decode margin: col rising / falling (ns), least share (%) | Write margin (ns) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| fast, 1.71 V | tt | -40 | 2.352 | 241 / 354 / 401 | 483 / 910 | 0.064 | 34 | -13.2 | 0.02 / 1.5 | 0.450 / 0.369, 34.8 | 0.246 |
+| fast, 1.71 V | tt | 85 | 2.366 | 224 / 302 / 322 | 374 / 773 | 0.069 | 35 | -12.3 | 0.17 / 1.3 | 0.419 / 0.380, 36.0 | 0.302 |
+| fast, 1.71 V | ss_cold | -40 | 2.857 | 240 / 337 / 383 | 476 / 890 | 0.062 | 51 | -3.8 | 0.09 / 1.6 | 0.556 / 0.450, 34.3 | 0.302 |
+| fast, 1.71 V | ss_cold | 85 | 2.883 | 224 / 289 / 306 | 357 / 739 | 0.066 | 52 | -1.9 | 0.25 / 1.1 | 0.507 / 0.455, 34.8 | 0.351 |
+| fast, 1.71 V | ff_hot | -40 | 1.977 | 243 / 375 / 437 | 519 / 975 | 0.050 | 28 | -4.7 | 0.04 / 1.7 | 0.394 / 0.316, 35.6 | 0.193 |
+| fast, 1.71 V | ff_hot | 85 | 2.017 | 232 / 327 / 353 | 404 / 839 | 0.053 | 27 | -9.2 | 0.13 / 1.4 | 0.364 / 0.321, 35.8 | 0.217 |
+| fast, 1.71 V | sf_hot | -40 | 2.470 | 238 / 372 / 491 | 623 / 1049 | 0.063 | 29 | -8.3 | 0.04 / 1.7 | 0.510 / 0.386, 34.6 | 0.220 |
+| fast, 1.71 V | sf_hot | 85 | 2.345 | 239 / 339 / 370 | 446 / 879 | 0.068 | 27 | -6.1 | 0.16 / 1.2 | 0.438 / 0.379, 36.1 | 0.471 |
+| fast, 1.71 V | fs_cold | -40 | 2.297 | 235 / 309 / 333 | 395 / 794 | 0.054 | 44 | -5.0 | 0.10 / 1.3 | 0.415 / 0.377, 36.2 | 0.237 |
+| fast, 1.71 V | fs_cold | 85 | 2.414 | 213 / 270 / 283 | 320 / 688 | 0.061 | 43 | -3.6 | 0.18 / 1.0 | 0.404 / 0.388, 35.9 | 0.235 |
+| low, 1.45 V | tt | -40 | 3.837 | 266 / 352 / 752 | 870 / 1234 | 0.078 | 59 | -2.2 | 0.05 / 1.4 | 0.755 / 0.595, 36.0 | 0.360 |
+| low, 1.45 V | tt | 85 | 3.428 | 310 / 401 / 463 | 553 / 1034 | 0.072 | 54 | -0.9 | 0.11 / 0.9 | 0.609 / 0.530, 36.7 | 0.335 |
+| low, 1.45 V | ss_cold | -40 | 5.027 | 259 / 339 / 816 | 931 / 1265 | 0.099 | 78 | -5.4 | 0.09 / 1.3 | 0.989 / 0.785, 35.2 | 0.552 |
+| low, 1.45 V | ss_cold | 85 | 4.342 | 319 / 404 / 481 | 573 / 1050 | 0.079 | 83 | -1.0 | 0.15 / 1.4 | 0.763 / 0.665, 35.5 | 0.403 |
+| low, 1.45 V | ff_hot | -40 | 3.042 | 276 / 379 / 724 | 847 / 1240 | 0.066 | 41 | -5.1 | 0.03 / 1.2 | 0.605 / 0.480, 36.9 | 0.276 |
+| low, 1.45 V | ff_hot | 85 | 2.810 | 303 / 405 / 468 | 559 / 1052 | 0.063 | 36 | -8.0 | 0.08 / 1.0 | 0.512 / 0.440, 37.3 | 0.292 |
+| low, 1.45 V | sf_hot | -40 | 4.340 | 236 / 655 / 781 | 969 / 1374 | 0.096 | 42 | -1.1 | 0.03 / 1.5 | 0.933 / 0.679, 35.5 | 0.242 |
+| low, 1.45 V | sf_hot | 85 | 3.438 | 302 / 416 / 596 | 713 / 1157 | 0.078 | 42 | -2.2 | 0.07 / 1.5 | 0.653 / 0.536, 37.0 | 0.323 |
+| low, 1.45 V | fs_cold | -40 | 3.662 | 301 / 379 / 541 | 641 / 1085 | 0.067 | 76 | -6.2 | 0.06 / 1.0 | 0.653 / 0.599, 37.6 | 0.354 |
+| low, 1.45 V | fs_cold | 85 | 3.529 | 306 / 366 / 393 | 460 / 930 | 0.067 | 71 | -4.5 | 0.12 / 0.8 | 0.579 / 0.561, 37.3 | 0.437 |
+
+At tt, 1.8 V in fast mode, the supply point, the split at the sense nodes
+was 248 mV with swings of 437 and 879 mV (`signoff sim ... read_access
+--corner tt --at vdd=1.8` on the tree of commit 3d8cac5, build/dev/ra20_tt).
+The weakest split is at fs_cold, 85 C in fast mode (212.7 mV) and at
+sf_hot, -40 C in low-voltage mode (235.8 mV), against the design's 150 mV;
+tt lies within 1.1 times of each. The read wordline is open 0.22 to 0.31 ns
+in fast mode and 0.45 to 0.75 ns in low-voltage mode, and the write
+wordline 0.66 to 0.95 and 0.98 to 1.53 ns (chain_timing, wl_en from rise to
+fall).
+
+### 2.4 Where the charge goes
+
+The charge that each block draws in the write and the read cycles of
+supply_current (tt, 1.8 V, 100 MHz, alternating writes and reads of four
+words) is given below, from a copy of the deck with a supply for each block
+(`scripts/supply_split.py`, then ngspice and `supply_split.py --report`).
+Before is the sign-off design of commit 6031eba, after is the supply_current
+run folder of the sign-off run of commit b0333d6. Each split's total agrees
+with its bench's current_ma within 0.2%.
+
+| Block | Write before (pC) | Read before (pC) | Write after (pC) | Read after (pC) | Average after (mA) |
+|---|---:|---:|---:|---:|---:|
+| Drawn slices | 1.294 | 1.751 | 1.393 | 1.123 | 0.1258 |
+| Neighbour columns | 0.599 | 0.717 | 0.386 | 0.244 | 0.0315 |
+| Decoder and wordline drivers | 0.270 | 0.152 | 0.270 | 0.142 | 0.0206 |
+| Select driver | 0.132 | 0.000 | 0.160 | 0.001 | 0.0080 |
+| Replica | 0.384 | 0.383 | 0.263 | 0.265 | 0.0264 |
+| Line drivers | 0.386 | 0.566 | 0.432 | 0.390 | 0.0411 |
+| Sense chain and local buffers | 0.082 | 0.080 | 0.096 | 0.766 | 0.0431 |
+| Total | 3.145 | 3.652 | 2.999 | 2.931 | 0.2965 |
+
+The write cycle took 5.66 pJ before and 5.40 pJ after, and the read cycle
+6.57 pJ and 5.28 pJ, at 1.8 V: 0.67 pJ a bit written and 0.66 pJ a bit read
+for the 8-bit word. The average split gives 0.2965 mA against the bench's
+0.2970 mA. The local buffers take about 0.67 pC a read (8 slices) of the
+sense chain's 0.77 pC, and the replica's two select copies and half-line
+predecoder copy 0.26 pC a cycle. The neighbour columns' read charge fell
+from 0.717 to 0.244 pC as their half-selected bitlines now swing about
+0.8 V instead of the full rail; in writes they still swing fully.
+
+The open SKY130 SRAM macros of the kit's sky130_sram_macros library, made by
+the OpenRAM compiler ("OpenRAM: An Open-Source Memory Compiler"), give their
+energy in their Liberty files as the internal power of clk0, the same for
+reads and writes. At TT, 1.8 V, 25 C the files give the figures below for
+each edge of clk0. They are compiler characterisations of macros 32 to 64
+times larger, set beside this macro's simulated energy for scale only.
+
+| Macro | Words by bits | Energy per clk0 edge (pJ) | Per bit of a word (pJ) |
+|---|---|---:|---:|
+| sky130_sram_1kbyte_1rw1r_8x1024_8 | 1024 by 8 | 9.39 | 1.17 |
+| sky130_sram_1kbyte_1rw1r_32x256_8 | 256 by 32 | 9.59 | 0.30 |
+| sky130_sram_2kbyte_1rw1r_32x512_8 | 512 by 32 | 13.81 | 0.43 |
+| bilevel-store, read / write (this macro, whole cycle) | 32 by 8 | 5.28 / 5.40 | 0.66 / 0.67 |
+
+
 ### 2.5 Time and memory of the sign-off run
 
-`.ci/run` on a clean clone of commit 4faeb32 took 28.8 minutes on 8 cores,
-against a budget of 30 minutes and 200 core-minutes. The macro's spec check
-took 1620 s and its three planted faults 49 s. The column_slice
-configuration ran beside it on two jobs and was done before the macro's
-function_full runs began. The table below gives each bench's and fault's
-runs, the sum of the times of its run folders, the longest run and the peak
-memory that ngspice reported (`scripts/run_times.py build/signoff/bilevel_store
-build/signoff/column_slice`, on that run's folders). A run folder's time runs
-from the deck or command line written first to the last file written.
+`.ci/run` on a clean clone of commit b0333d6 took 43.4 minutes on 8 cores
+and 247.9 core-minutes over all run folders, over the budget of 30 minutes
+and 200 core-minutes, which stays on signoff/pending (sign-off budget). The
+macro's spec check took 2201 s and its three planted faults 347 s. The
+column_slice configuration ran beside it on two jobs. The table below gives
+each bench's and fault's runs, the sum of the times of its run folders, the
+longest run and the peak memory that ngspice reported
+(`scripts/run_times.py build/signoff/bilevel_store build/signoff/column_slice`,
+on that run's folders). A run folder's time runs from the deck or command
+line written first to the last file written.
 
 | Bench or fault | Runs | Core-minutes | Longest run (s) | Peak memory (MB) |
 |---|---|---|---|---|
-| read_access | 20 | 51.8 | 192 | 2422 |
-| function_short | 10 | 32.0 | 218 | 2422 |
-| function_full | 2 | 31.8 | 973 | 2422 |
-| model | 10 | 22.5 | 152 | 2422 |
-| sense_offset | 1000 | 13.8 | 1 | not printed |
-| write_trip | 1000 | 9.1 | 1 | not printed |
-| read_snm | 1000 | 8.8 | 1 | not printed |
-| slice_read | 10 | 3.4 | 23 | 294 |
-| chain_timing | 20 | 2.6 | 9 | 586 |
-| standby_leakage | 5 | 1.9 | 32 | 1598 |
-| supply_current | 1 | 1.7 | 102 | 2422 |
-| fault circuit_pullup_body | 5 | 1.5 | 24 | 1598 |
-| controller_flow | 1 | 1.0 | 62 | not printed |
-| fault circuit_wl_en_driver | 10 | 1.0 | 6 | 586 |
-| snm_budget | 5 | 0.3 | 3 | not printed |
-| controller | 1 | 0.0 | 0 | not printed |
+| read_access | 20 | 61.9 | 237 | 2496 |
+| function_full | 2 | 46.1 | 1453 | 2494 |
+| model | 10 | 36.3 | 250 | 2493 |
+| function_short | 10 | 36.2 | 270 | 2493 |
+| sense_offset | 1000 | 19.9 | 2 | not printed |
+| fault circuit_pullup_body | 5 | 9.7 | 132 | 1668 |
+| write_trip | 1000 | 8.2 | 1 | not printed |
+| read_snm | 1000 | 7.1 | 1 | not printed |
+| chain_timing | 20 | 6.1 | 23 | 658 |
+| standby_leakage | 5 | 5.4 | 90 | 1668 |
+| fault circuit_wl_en_driver | 10 | 2.8 | 21 | 658 |
+| slice_read | 10 | 2.6 | 18 | 302 |
+| slice_offset | 10 | 2.3 | 18 | not printed |
+| supply_current | 1 | 1.6 | 98 | 2493 |
+| controller_flow | 1 | 1.3 | 75 | not printed |
+| snm_budget | 5 | 0.3 | 4 | not printed |
 | fault logic_sense_on_write | 1 | 0.0 | 0 | not printed |
-| Total | 3101 | 183.2 | | |
+| controller | 1 | 0.0 | 0 | not printed |
+| Total | 3111 | 247.9 | | |
 
-On a machine with 2 cores the same runs would take about 92 minutes, and
-about 95 with the build, inside the 120 minutes of CI. That is an estimate
-from the core-minutes above, since no run was made on 2 cores. The wall time on 8 cores
-is set by the order in which signoff starts the runs: function_full, the
-longest, starts once every cell Monte Carlo run, read_access and the sense
-offset runs have started, 11.8 minutes into this run, and its low-voltage
-run took 973 s (doc/design_notes.rst, note 20).
+Against the run of commit 4faeb32 (183.2 core-minutes, 28.8 minutes), the
+chain-ended read costs ngspice more points: function_full's low-voltage run
+took 1453 s against 973 s and sets the wall time, and read_access, the model
+and function_short grew by 10 to 14 core-minutes each. The standby benches
+grew with the sense amplifier's new devices, and sense_offset with its
+longer sense window. On a machine with 2 cores the same runs would take
+about 124 minutes, an estimate from the core-minutes since no run was made
+on 2 cores, which is over CI's 120 minutes. No run was cut to win the time
+back in this change.
 
 Each whole-macro run holds about 2.4 GB, so `make` runs at most
 (MemAvailable - 2 GB) / 2.4 GB of them at once, and never more than the
