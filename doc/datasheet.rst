@@ -42,7 +42,7 @@ timing chain delays their rising edges and drives the array lines on vdd.
   +---------v----+ +--v------------+  |         +-----------v-----------+
   | row_decoder  | | select_driver |  |         |     timing_chain      |
   | NAND2 predec.| | sel, sel_n    |  |         | replica -> arrived    |
-  | NAND3 x16    | +------+--------+  |         | sense delay by mode   |
+  | NAND3 x16    | +------+--------+  |         | end latch, sense tap  |
   |              |<-------|-----------|--wl_en--| wl_en sae wd_en pre_n |
   +------+-------+        |           |         +-----------+-----------+
          | row_n[15:0]    | sel       |                     | pre_n sae wd_en
@@ -166,7 +166,8 @@ is a project row (precharge wait, section 7).
 
 *Read of word 31 in each mode at tt, 27 C, extracted slice with the routed
 controller (make plots: signoff sim read_access at 1.71 V in fast mode and
-1.45 V in low-voltage mode, build/plots/read_fast and read_low).*
+1.45 V in low-voltage mode on commit b0333d6's tree): the wordline closes
+before iso rises, and the bitline stops near the split.*
 
 5 Operating modes
 -----------------

@@ -162,7 +162,7 @@ def plot_reads(folders, output, run_label):
         axes.set_title(f"Read of word 31, {label} ({run.name})", fontsize=9)
         axes.legend(fontsize=6, ncol=3, loc="center right")
         sources.append(run.name)
-    save(figure, output, f"read_access at {', '.join(sources)}, whole macro, slice extracted; "
+    save(figure, output, f"read_access, whole macro, slice extracted, the two runs named above; "
                          f"signoff sim at {run_label}")
 
 

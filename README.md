@@ -11,7 +11,7 @@ sky130_fd_pr devices. The controller is SystemVerilog, taken through the
 stock OpenROAD flow on sky130_fd_sc_hd cells, and every macro bench
 simulates its routed netlist as the kit's transistor netlists. A
 real-number SystemVerilog model of the analog part, fitted from block runs
-at each corner, reads within 2.5% of the transistors. The
+at each corner, reads within 3.8% of the transistors. The
 design sets itself apart by a per-transistor sensitivity budget for read SNM
 (snm/), which sums the SNM slope of each of the six cell devices against the
 kit's own mismatch for that device size.
