@@ -20,12 +20,13 @@ XPEQ  dl      pre_n   dlb     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12
 * sae is a long line with a slow edge. iso turns the isolation off with a
 * sharp edge, and the tail follows two stages later. Each stage is skewed
 * toward the rising edge of sae. On the falling edge the tail stays on two
-* stages after the isolation reopens, when the latch has long decided. A NOR
-* that also turned the tail off first drew 0.145 pC a read in each slice,
-* a third of it crowbar current on the slow sae_b.
+* stages after the isolation reopens, when the latch has long decided. A
+* first cut with a NOR for the tail, wired on channel tracks, drew 0.145 pC a
+* read in each slice.
 XPB1  sae_b   sae     vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNB1  sae_b   sae     vss     vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1  ps=3.1
-* two isolation gates, the stack and the inverter below
+* two isolation gates, the stack and the inverter below; 5 um gives a
+* 0.1 ns edge at ss_cold and sf_hot, -40 C, 1.45 V
 XPB2  iso     sae_b   vdd     vdd  sky130_fd_pr__pfet_01v8 w=5.0  l=0.15 ad=1.45   as=1.45   pd=10.58 ps=10.58
 XNB2  iso     sae_b   vss     vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPB3  iso_b   iso     vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
