@@ -56,21 +56,14 @@ def difference(columns, first, second, when):
     return abs(waves.value_at(time, columns[first], when) - waves.value_at(time, columns[second], when))
 
 
-def edge_time(time, values, start, stop, vdd, low=0.1, high=0.9):
-    """10 to 90% rise of values after start."""
-    begin = waves.first_crossing(time, values, low * vdd, True, start, stop)
-    end = waves.first_crossing(time, values, high * vdd, True, begin, stop)
-    return end - begin
-
-
 def sensing(columns, edge, stop, vdd, wordline, period):
     """Figures of one counted read, each the worst over the eight slices.
 
     The isolation has closed once iso reaches 90% of vdd, and the tail
     starts to conduct once tail_en passes 10%. The data lines' offset is
-    taken as the wordline opens through 10%, after precharge has let go. The high-side data line is
-    the one whose bitline stayed up, and its dip is taken from iso's 10%
-    crossing over a tenth of the period.
+    taken as the wordline opens through 10%, after precharge has let go. The
+    high-side data line is the one whose bitline stayed up, and its dip is
+    taken from iso's 10% crossing over a tenth of the period.
     """
     time = columns["time"]
     opening = waves.first_crossing(time, columns[wordline], 0.1 * vdd, True, edge, stop)
@@ -88,7 +81,8 @@ def sensing(columns, edge, stop, vdd, wordline, period):
         figures["data"].append(difference(columns, true, comp, shut))
         figures["offset"].append(difference(columns, true, comp, opening))
         figures["bit"].append(difference(columns, names["bl"], names["blb"], shut))
-        figures["iso_rise"].append(edge_time(time, columns[names["iso"]], edge, stop, vdd))
+        middle = waves.first_crossing(time, columns[names["iso"]], vdd / 2, True, edge, stop)
+        figures["iso_rise"].append(waves.rise_time(time, columns[names["iso"]], vdd, middle))
         figures["overlap"].append(shut - tail)
         for group, pair in (("selected", ("bl", "blb")), ("half", ("half_bl", "half_blb"))):
             low = min(waves.value_at(time, columns[names[name]], close) for name in pair)

@@ -30,22 +30,6 @@ LOW, HIGH = 0.1, 0.9
 # Edges
 # -----------------------------------------------------------------------------
 
-def rise_time(time, values, vdd, middle):
-    """10% to 90% time of the rising edge that passes vdd/2 at middle.
-
-    The edge must reach 90% before it next falls through vdd/2.
-    """
-    starts = [t for t in waves.crossings(time, values, LOW * vdd, rising=True) if t <= middle]
-    if not starts:
-        raise waves.WaveError(f"no rise through 10% ahead of {middle:.4g} s")
-    falls = [t for t in waves.crossings(time, values, vdd / 2, rising=False) if t > middle]
-    stop = falls[0] if falls else time[-1]
-    ends = [t for t in waves.crossings(time, values, HIGH * vdd, rising=True) if middle <= t <= stop]
-    if not ends:
-        raise waves.WaveError(f"the rise at {middle:.4g} s never reaches 90%")
-    return ends[0] - starts[-1]
-
-
 def access_windows(time, launch, vdd):
     """Launch rise and the span of each access.
 
@@ -90,7 +74,7 @@ def judge(columns):
 
     def edge(name, middle):
         try:
-            return rise_time(time, columns[name], vdd, middle)
+            return waves.rise_time(time, columns[name], vdd, middle, LOW, HIGH)
         except waves.WaveError as error:
             raise waves.WaveError(f"{name}: {error}") from None
 

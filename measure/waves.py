@@ -97,6 +97,23 @@ def settled_at(time, values, start, stop, final_high, vdd, band=0.1):
     return passes[-1] if passes else start
 
 
+def rise_time(time, values, vdd, middle, low=0.1, high=0.9):
+    """low to high (10% to 90% unless told) time of the rising edge that
+    passes vdd/2 at middle.
+
+    The edge must reach high before it next falls through vdd/2.
+    """
+    starts = [t for t in crossings(time, values, low * vdd, rising=True) if t <= middle]
+    if not starts:
+        raise WaveError(f"no rise through {low:.0%} ahead of {middle:.4g} s")
+    falls = [t for t in crossings(time, values, vdd / 2, rising=False) if t > middle]
+    stop = falls[0] if falls else time[-1]
+    ends = [t for t in crossings(time, values, high * vdd, rising=True) if middle <= t <= stop]
+    if not ends:
+        raise WaveError(f"the rise at {middle:.4g} s never reaches {high:.0%}")
+    return ends[0] - starts[-1]
+
+
 def clock_edges(time, clock, vdd):
     """Rising crossings of vdd/2 that go on to 90% of vdd before falling back.
 

@@ -120,19 +120,6 @@ def test_wl_en_ended_short_of_90_percent_has_no_edge(tops, capsys):
     assert "never reaches 90%" in capsys.readouterr().err
 
 
-def test_rise_time_of_a_plain_ramp():
-    time = np.linspace(0.0, 2 * NS, 2001)
-    values = np.clip((time - 0.5 * NS) / NS, 0.0, 1.0) * VDD
-    assert chain.rise_time(time, values, VDD, NS) == pytest.approx(0.8 * NS, abs=2e-12)
-
-
-def test_rise_time_of_an_edge_with_a_slow_tail():
-    # half the swing in 0.1 ns, the rest in 0.4 ns: 10% at 0.02 ns, 90% at 0.42 ns
-    time = np.linspace(0.0, 2 * NS, 2001)
-    values = np.interp(time, [0.0, 0.5 * NS, 0.6 * NS, 1.0 * NS], [0.0, 0.0, VDD / 2, VDD])
-    assert chain.rise_time(time, values, VDD, 0.6 * NS) == pytest.approx(0.4 * NS, abs=2e-12)
-
-
 # -----------------------------------------------------------------------------
 # Missing and wrong edges
 # -----------------------------------------------------------------------------

@@ -7,6 +7,9 @@ import pytest
 
 from measure import waves
 
+VDD = 1.8
+NS = 1e-9
+
 
 def test_load_plain_names(tmp_path):
     path = tmp_path / "t.txt"
@@ -72,3 +75,16 @@ def test_clock_that_never_reaches_ninety_percent_has_no_edges():
     time = np.linspace(0, 30, 3001)
     clock = np.where((time >= 10) & (time < 15), 1.5, 0.0)
     assert len(waves.clock_edges(time, clock, 1.8)) == 0
+
+
+def test_rise_time_of_a_plain_ramp():
+    time = np.linspace(0.0, 2 * NS, 2001)
+    values = np.clip((time - 0.5 * NS) / NS, 0.0, 1.0) * VDD
+    assert waves.rise_time(time, values, VDD, NS) == pytest.approx(0.8 * NS, abs=2e-12)
+
+
+def test_rise_time_of_an_edge_with_a_slow_tail():
+    # half the swing in 0.1 ns, the rest in 0.4 ns: 10% at 0.02 ns, 90% at 0.42 ns
+    time = np.linspace(0.0, 2 * NS, 2001)
+    values = np.interp(time, [0.0, 0.5 * NS, 0.6 * NS, 1.0 * NS], [0.0, 0.0, VDD / 2, VDD])
+    assert waves.rise_time(time, values, VDD, 0.6 * NS) == pytest.approx(0.4 * NS, abs=2e-12)
