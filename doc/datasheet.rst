@@ -89,10 +89,13 @@ vdd_logic   supply  Controller. Tied to vdd in use, kept apart so that the
 Every macro bench drives the inputs through sky130_fd_sc_hd__buf_2 cells and
 loads each dout with a sky130_fd_sc_hd__buf_1 input and 10 fF. Inputs settle
 a quarter period before the rising edge (2.5 ns in fast mode, 5 ns in
-low-voltage mode), as in the controller flow's constraints, and may change
-from the rising edge on. ce, we and rst_n drive the latches of the phase
-gates, which sample while clk is low, so a reset asserted in the high phase
-lets the open access finish with a stable address.
+low-voltage mode), as in the controller flow's constraints. They must hold
+until the clock has reached the controller's registers, the clock tree's
+insertion delay after the rising edge at the clk pin. An address or data bit
+that changes at the rising edge of clk itself can be taken as the next
+cycle's. ce, we and rst_n drive the latches of the phase gates, which sample
+while clk is low, so a reset asserted in the high phase lets the open access
+finish with a stable address.
 
 4 Access sequence
 -----------------
@@ -270,8 +273,11 @@ a write flips settling within 10% of its rail to its wordline falling
 through vdd/2. The wordline enables run from wl_en rising to wl_en falling
 through vdd/2. The precharge wait is the least time from wl_en falling to
 pre_n falling over every access of function_short. The supply current is
-the mean current of vdd over alternating writes and reads at 100 MHz, with
-the controller on vdd_logic excluded. The standby leakage is the current of
+the mean current of vdd over four pairs of a write and a read of the same
+word at 100 MHz (words 1, 14, 27 and 8, written with 0xAA and 0x55 in turn,
+so that each write flips half of the word's cells), with the controller on
+vdd_logic excluded. Writes that flip every cell of the word draw more, and
+exceed the specification's 0.3 mA. The standby leakage is the current of
 the array's sixteen schematic columns with every row closed and precharge
 on. Monte Carlo figures use 200 samples (100 for the sense offset) with the
 sign-off's fixed seeds.

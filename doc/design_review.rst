@@ -11,10 +11,10 @@ Design review
 The plan was reviewed before design work against the specification and the
 locked limits, by working concrete cases through it at the worst corner. A
 second reading of the plan added cases C1 to C3. A reading of the built
-macro's netlists, waveforms and run folders added R16 to R21 and R27, and a
-review of the changed plan R22 to R26. Each finding in the table below was
-worked into the design. The table gives the failing case, its severity, the
-fix and the test or run that covers it.
+macro's netlists, waveforms and run folders added R16 to R21, R27 and R28,
+and a review of the changed plan R22 to R26. Each finding in the table below
+was worked into the design. The table gives the failing case, its severity,
+the fix and the test or run that covers it.
 
 2 Findings
 ----------
@@ -360,3 +360,10 @@ The findings are listed below.
      - standby_leakage and standby_leakage_corners, named schematic in the
        README and datasheet. The extracted comparison is in
        doc/design_notes.rst, note 20 (build/prof/x_leak_split).
+   * - R28
+     - Inputs changed at clk's rising edge can be taken wrongly. The supply
+       current's data pattern was unnamed.
+     - Serious
+     - Datasheet sections 3 and 6 give the hold and the pattern.
+     - supply_current runs that pattern. No bench changes inputs at the
+       edge.

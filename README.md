@@ -238,12 +238,14 @@ fall).
 ### 2.4 Where the charge goes
 
 The charge that each block draws in the write and the read cycles of
-supply_current (tt, 1.8 V, 100 MHz, alternating writes and reads of four
-words) is given below, from a copy of the deck with a supply for each block
-(`scripts/supply_split.py`, then ngspice and `supply_split.py --report`).
-Before is the sign-off design of commit 6031eba, after is the supply_current
-run folder of the sign-off run of commit b0333d6. Each split's total agrees
-with its bench's current_ma within 0.2%.
+supply_current (tt, 1.8 V, 100 MHz, four pairs of a write and a read of the
+same word, words 1, 14, 27 and 8 written with 0xAA and 0x55 in turn, so that
+each write flips half of the word's cells) is given below, from a copy of
+the deck with a supply for each block (`scripts/supply_split.py`, then
+ngspice and `supply_split.py --report`). Before is the sign-off design of
+commit 6031eba, after is the supply_current run folder of the sign-off run
+of commit b0333d6. Each split's total agrees with its bench's current_ma
+within 0.2%.
 
 | Block | Write before (pC) | Read before (pC) | Write after (pC) | Read after (pC) | Average after (mA) |
 |---|---:|---:|---:|---:|---:|
@@ -371,6 +373,7 @@ case and fix of each) is covered by the runs below.
 | C3 dout held through writes | dout_hold_fast and dout_hold_low (function_short, function_full), controller testbench |
 | R21 sign-off within 200 core-minutes and 30 minutes | `.ci/run` of commit 4faeb32: 183.2 core-minutes, 28.8 minutes on 8 cores (2.5, doc/design_notes.rst, note 20) |
 | R27 leakage figure and its netlist | standby_leakage on the schematic columns, named so here and in the datasheet (note 20) |
+| R28 input hold at clk and the supply current's pattern | supply_current for the pattern (datasheet 6). The hold is stated in datasheet 3 and run by no bench |
 | R16 sense amplifier late, wordline open to the falling edge | bitline_split_low and bitline_split_fast (read_access, every corner, both temperatures), the swing at wordline close (2.3), supply_current |
 | R17 slow sae lets the latch drain the data lines | sense_edge_low (read_access), sae_rise_ns and data_line_dip_mv at every point (2.3) |
 | R18 heavy sense nodes | extraction of the slice (2.1), systematic_offset (slice_offset, column_slice configuration) |
