@@ -45,11 +45,10 @@ set outside [at_mean_arrival clk]
 # Inputs settle a quarter period before the rising edge that samples them,
 # which is a quarter period after the falling edge. They must hold until the
 # clock has reached the registers, the tree's insertion delay after the clk
-# pin, because the budgets count from the mean arrival. An input that
-# changes at the rising edge of clk itself can be taken as the next cycle's.
-# Counting the settling time from the falling edge lets the falling-edge
-# register that samples rst_n take it one phase later, as it does in the
-# benches.
+# pin. An address or data bit that changes at the rising edge of clk itself
+# can be taken as the next cycle's. Counting the settling time from the
+# falling edge lets the falling-edge register that samples rst_n take it one
+# phase later, as it does in the benches.
 set inputs [all_inputs -no_clocks]
 
 set_input_delay {*}$outside -clock_fall -max [expr {0.25 * $period}] $inputs
