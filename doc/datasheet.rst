@@ -676,6 +676,7 @@ signoff/pending.
   22). Most of the rest is the full swing of the written data line and
   bitline, the line drivers, the local sense buffers and the replica's
   full-size first stages.
-- Sign-off budget. The sign-off run took 43.4 minutes on 8 cores and 247.9
-  core-minutes, against 30 minutes and 200 core-minutes (README, section
-  2.5). function_full's low-voltage run, 1453 s, sets the wall time.
+- Sign-off budget. The sign-off run of commit dde5be8 took 52.0 minutes on
+  8 cores and 337.1 core-minutes, against 30 minutes and 200 core-minutes
+  (README, section 2.5). function_full's low-voltage run, 1697 s, sets the
+  wall time.

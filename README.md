@@ -284,48 +284,57 @@ times larger, set beside this macro's simulated energy for scale only.
 
 ### 2.5 Time and memory of the sign-off run
 
-`.ci/run` on a clean clone of commit b0333d6 took 43.4 minutes on 8 cores
-and 247.9 core-minutes over all run folders, over the budget of 30 minutes
-and 200 core-minutes, which stays on signoff/pending (sign-off budget). The
-macro's spec check took 2201 s and its three planted faults 347 s. The
-column_slice configuration ran beside it on two jobs. The table below gives
-each bench's and fault's runs, the sum of the times of its run folders, the
-longest run and the peak memory that ngspice reported
+`.ci/run` on a clean clone of commit dde5be8 (2026-12-27) took 52.0 minutes
+on 8 cores and 337.1 core-minutes over all run folders, over the budget of
+30 minutes and 200 core-minutes, which stays on signoff/pending (sign-off
+budget). The macro's spec check took 2853 s and its three planted faults
+168 s. The column_slice configuration ran beside it on two jobs. The table
+below gives each bench's and fault's runs, the sum of the times of its run
+folders, the longest run and the peak memory that ngspice reported
 (`scripts/run_times.py build/signoff/bilevel_store build/signoff/column_slice`,
 on that run's folders). A run folder's time runs from the deck or command
 line written first to the last file written.
 
 | Bench or fault | Runs | Core-minutes | Longest run (s) | Peak memory (MB) |
 |---|---|---|---|---|
-| read_access | 20 | 61.9 | 237 | 2496 |
-| function_full | 2 | 46.1 | 1453 | 2494 |
-| model | 10 | 36.3 | 250 | 2493 |
-| function_short | 10 | 36.2 | 270 | 2493 |
-| sense_offset | 1000 | 19.9 | 2 | not printed |
-| fault circuit_pullup_body | 5 | 9.7 | 132 | 1668 |
-| write_trip | 1000 | 8.2 | 1 | not printed |
-| read_snm | 1000 | 7.1 | 1 | not printed |
-| chain_timing | 20 | 6.1 | 23 | 658 |
-| standby_leakage | 5 | 5.4 | 90 | 1668 |
-| fault circuit_wl_en_driver | 10 | 2.8 | 21 | 658 |
-| slice_read | 10 | 2.6 | 18 | 302 |
-| slice_offset | 10 | 2.3 | 18 | not printed |
-| supply_current | 1 | 1.6 | 98 | 2493 |
-| controller_flow | 1 | 1.3 | 75 | not printed |
-| snm_budget | 5 | 0.3 | 4 | not printed |
+| read_access | 20 | 90.6 | 328 | 2496 |
+| function_short | 10 | 55.1 | 387 | 2493 |
+| function_full | 2 | 54.7 | 1697 | 2494 |
+| model | 10 | 45.2 | 283 | 2493 |
+| sense_offset | 1000 | 33.8 | 3 | not printed |
+| write_trip | 1000 | 13.9 | 2 | not printed |
+| read_snm | 1000 | 12.3 | 1 | not printed |
+| chain_timing | 20 | 5.5 | 19 | 657 |
+| slice_read | 10 | 5.4 | 42 | 302 |
+| fault circuit_pullup_body | 5 | 5.1 | 74 | 1668 |
+| slice_offset | 10 | 4.4 | 33 | not printed |
+| standby_leakage | 5 | 4.4 | 70 | 1668 |
+| supply_current | 1 | 2.6 | 155 | 2493 |
+| fault circuit_wl_en_driver | 10 | 2.2 | 16 | 658 |
+| controller_flow | 1 | 1.4 | 87 | not printed |
+| snm_budget | 5 | 0.4 | 6 | not printed |
 | fault logic_sense_on_write | 1 | 0.0 | 0 | not printed |
 | controller | 1 | 0.0 | 0 | not printed |
-| Total | 3111 | 247.9 | | |
+| Total | 3111 | 337.1 | | |
+
+The circuits and decks are those of the sign-off run of commit b0333d6
+(2026-12-26), which took 43.4 minutes and 247.9 core-minutes. The commits
+since change documents, plots, comments and the measures' shared edge
+function, not what ngspice runs. Even so this run took 36% more
+core-minutes. The whole-macro benches took 19 to 63% more, the Monte
+Carlo and slice benches 70 to 108% more, while chain_timing,
+standby_leakage and the two circuit faults took 10 to 47% less. No cause
+was measured. On a machine with 2 cores the runs of dde5be8 would take about
+169 minutes, an estimate from the core-minutes since no run was made on 2
+cores, which is over CI's 120 minutes. No run has been cut to win the time
+back.
 
 Against the run of commit 4faeb32 (183.2 core-minutes, 28.8 minutes), the
-chain-ended read costs ngspice more points: function_full's low-voltage run
-took 1453 s against 973 s and sets the wall time, and read_access, the model
-and function_short grew by 10 to 14 core-minutes each. The standby benches
-grew with the sense amplifier's new devices, and sense_offset with its
-longer sense window. On a machine with 2 cores the same runs would take
-about 124 minutes, an estimate from the core-minutes since no run was made
-on 2 cores, which is over CI's 120 minutes. No run was cut to win the time
-back in this change.
+run of b0333d6 showed the chain-ended read costing ngspice more points:
+function_full's low-voltage run took 1453 s against 973 s and set the wall
+time, and read_access, the model and function_short grew by 10 to 14
+core-minutes each. The standby benches grew with the sense amplifier's new
+devices, and sense_offset with its longer sense window.
 
 Each whole-macro run holds about 2.4 GB, so `make` runs at most
 (MemAvailable - 2 GB) / 2.4 GB of them at once, and never more than the
